@@ -1,0 +1,60 @@
+# ======================================================================
+# Makefile    netlists, controller image, simulation and checks
+# ======================================================================
+
+CELLS      := lshift gdrv pstage fcpre la isense hcomp bias
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD      := build
+NETLISTS   := $(CELLS:%=$(BUILD)/spice/%.spice)
+CONTROLLER := $(BUILD)/rtl/etm_ctrl.vvp
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON     ?= python3
+
+.PHONY: all netlists rtl sim check test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+rtl: $(CONTROLLER)
+
+# ----------------------------------------------------------------------
+# Leaf cells from xschem
+# ----------------------------------------------------------------------
+# xschem keeps its state in HOME, so each build has its own.
+$(BUILD)/spice/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(BUILD)/xschem_home/.xschem
+	HOME=$(abspath $(BUILD)/xschem_home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $(abspath $<)
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------
+# Controller for d_cosim
+# ----------------------------------------------------------------------
+$(CONTROLLER): rtl/etm_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------
+# Main simulation: the envelope at typical
+# ----------------------------------------------------------------------
+sim: all
+	signoff sim signoff/ermtrack.toml track --corner tt
+	$(PYTHON) -m measure.plot_track $(BUILD)/signoff/ermtrack.sim.track/spec/track/tt/track.dat $(BUILD)/track_tt.png
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,41 @@
+* ermtrack quiescent: supply current at 1.0 V, unloaded, switcher idle
+* ======================================================================
+* quiescent.spice    quiescent current
+* ======================================================================
+.include $ROOT/benches/board.spice
+
+* ----------------------------------------------------------------------
+* Supplies, clock, reset, enable
+* ----------------------------------------------------------------------
+vbat  vbat  0 {vdd}
+v18   v18   0 {vdd_ctl}
+* 50 MHz sine from a 50 ohm oscillator, so no breakpoint at every edge
+vclk  clk_s 0 sin({vdd_ctl/2} {vdd_ctl/2} 50meg 0 0 -90)
+rclk  clk_s clk_b 50
+vrst  rst_s 0 pwl(0 0 20n 0 21n {vdd_ctl})
+rrst  rst_s rst_b 50
+ven   en_s  0 pwl(0 0 100n 0 101n {vdd_ctl})
+ren   en_s  en_b 50
+
+* ----------------------------------------------------------------------
+* 1.0 V envelope, 100 pF only
+* ----------------------------------------------------------------------
+venv  env 0 1.0
+renv  env venv_b 50
+xb    vbat v18 venv_b vout_b en_b clk_b rst_b ready_b etm_board
+cload vout_b 0 100p
+
+.ic v(xb.cfp_b)={vdd/2} v(xb.cfn_b)=0
+
+.control
+set num_threads=1
+save v(vout_b) i(vbat) i(v18) v(ready_b)
+tran 0.5n 3u 0 2n
+meas tran ibat avg i(vbat) from=2.5u to=3u
+meas tran i18  avg i(v18)  from=2.5u to=3u
+meas tran ready find v(ready_b) at=3u
+let iq_ma = -(ibat + i18) * 1e3
+echo "iq_ma = $&iq_ma"
+echo "ready_v = $&ready"
+.endc
+.end

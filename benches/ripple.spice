@@ -1,0 +1,40 @@
+* ermtrack ripple: output ripple at a DC envelope
+* ======================================================================
+* ripple.spice    output ripple at vset
+* ======================================================================
+.include $ROOT/benches/board.spice
+
+* ----------------------------------------------------------------------
+* Supplies, clock, reset, enable
+* ----------------------------------------------------------------------
+vbat  vbat  0 {vdd}
+v18   v18   0 {vdd_ctl}
+* 50 MHz sine from a 50 ohm oscillator, so no breakpoint at every edge
+vclk  clk_s 0 sin({vdd_ctl/2} {vdd_ctl/2} 50meg 0 0 -90)
+rclk  clk_s clk_b 50
+vrst  rst_s 0 pwl(0 0 20n 0 21n {vdd_ctl})
+rrst  rst_s rst_b 50
+ven   en_s  0 pwl(0 0 100n 0 101n {vdd_ctl})
+ren   en_s  en_b 50
+
+* ----------------------------------------------------------------------
+* DC envelope, modulator and load
+* ----------------------------------------------------------------------
+venv  env 0 {vset}
+renv  env venv_b 50
+xb    vbat v18 venv_b vout_b en_b clk_b rst_b ready_b etm_board
+rload vout_b 0 50
+cload vout_b 0 100p
+
+* CF starts balanced so the run is spent on the steady state
+.ic v(xb.cfp_b)={vdd/2} v(xb.cfn_b)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat)
+tran 0.5n 5u 0 1n
+wrdata ripple.dat v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat)
+.endc
+.end

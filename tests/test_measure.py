@@ -1,0 +1,164 @@
+# ======================================================================
+# test_measure.py    known answers for the bench measurements
+# ======================================================================
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import ripple, track, wake
+from measure.waveform import WaveformError, read_wrdata, signal
+
+CASES = Path(__file__).parent / "cases"
+FREQ = 5e6
+
+
+def envelope(time):
+    return 1.5 + 0.9 * np.sin(2 * np.pi * FREQ * time)
+
+
+def sampled(stop=2e-6, step=0.1e-9):
+    return np.arange(0, stop, step)
+
+
+# ----------------------------------------------------------------------
+# Tracking error and delay
+# ----------------------------------------------------------------------
+def test_delay_and_error_known():
+    time = sampled()
+    error = 0.010 * np.sqrt(2) * np.sin(2 * np.pi * 37e6 * time)
+    output = envelope(time - 4e-9) + error
+    delay, rms = track.tracking_error(time, envelope(time), output, 1e-6, 1.9e-6)
+    assert delay == pytest.approx(4e-9, abs=0.1e-9)
+    assert rms == pytest.approx(0.010, rel=0.05)
+
+
+def test_inverted_output_is_a_large_error():
+    time = sampled()
+    output = 3.0 - envelope(time - 4e-9)
+    _, rms = track.tracking_error(time, envelope(time), output, 1e-6, 1.9e-6)
+    assert rms > 0.5
+
+
+def test_delay_beyond_limit_is_not_removed():
+    time = sampled()
+    output = envelope(time - 15e-9)
+    delay, rms = track.tracking_error(time, envelope(time), output, 1e-6, 1.9e-6)
+    assert delay == pytest.approx(15e-9, abs=0.1e-9)
+    # the error is taken at the 10 ns limit: 0.9 V * 2 pi f * 5 ns / sqrt 2
+    assert rms == pytest.approx(0.9 * 2 * np.pi * FREQ * 5e-9 / np.sqrt(2), rel=0.05)
+
+
+def test_leading_output_gives_negative_delay():
+    time = sampled()
+    delay, _ = track.tracking_error(time, envelope(time), envelope(time + 3e-9), 1e-6, 1.9e-6)
+    assert delay == pytest.approx(-3e-9, abs=0.1e-9)
+
+
+# ----------------------------------------------------------------------
+# Flying-capacitor balance
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("high, low", [(0.08, -0.03), (0.03, -0.08)])
+def test_balance_takes_the_worst_side(high, low):
+    time = sampled(1e-6)
+    vin = np.full_like(time, 3.3)
+    deviation = np.where(time < 0.5e-6, high, low)
+    cfn = 0.4 * np.sin(2 * np.pi * 2e6 * time)
+    cfp = cfn + vin / 2 * (1 + deviation)
+    assert track.balance_error_pct(time, cfp, cfn, vin, 0, 0.99e-6) == pytest.approx(8.0, rel=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Efficiency
+# ----------------------------------------------------------------------
+def test_efficiency_known():
+    time = sampled(1e-6)
+    vout = envelope(time)
+    p_out = np.mean(1.5**2 + 0.9**2 / 2) / 50
+    vin = np.full_like(time, 3.3)
+    v18 = np.full_like(time, 1.8)
+    # 2/3 of the input from VIN, 1/3 from VDD18, 60 % efficient
+    i_vin = -(p_out / 0.6 * 2 / 3) / 3.3
+    i_18 = -(p_out / 0.6 / 3) / 1.8
+    value = track.efficiency_pct(time, vout, 50, [(vin, np.full_like(time, i_vin)),
+                                                  (v18, np.full_like(time, i_18))], 0, 0.8e-6)
+    assert value == pytest.approx(60.0, rel=1e-3)
+
+
+def test_efficiency_rejects_a_supply_that_delivers_nothing():
+    time = sampled(1e-6)
+    with pytest.raises(WaveformError):
+        track.efficiency_pct(time, envelope(time), 50,
+                             [(np.full_like(time, 3.3), np.full_like(time, 0.01))], 0, 0.8e-6)
+
+
+# ----------------------------------------------------------------------
+# Ripple and settling
+# ----------------------------------------------------------------------
+def test_ripple_known():
+    time = sampled(2e-6)
+    triangle = 1.65 + 0.005 * (2 / np.pi) * np.arcsin(np.sin(2 * np.pi * 2e6 * time))
+    assert ripple.ripple_pp(time, triangle, 0.5e-6, 1.5e-6) == pytest.approx(0.010, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.8e-6, 1.4e-6), (1.4e-6, 0.8e-6)])
+def test_settle_takes_the_later_condition(first, second):
+    time = sampled(3e-6)
+    start = 0.2e-6
+    conditions = [time >= start + first, time >= start + second]
+    settle, settled = wake.settle_time(time, start, conditions)
+    assert settled
+    assert settle == pytest.approx(1.4e-6, abs=0.2e-9)
+
+
+def test_settle_reports_an_unsettled_record():
+    time = sampled(3e-6)
+    settle, settled = wake.settle_time(time, 0.2e-6, [time < 2.9e-6])
+    assert not settled
+    assert settle == pytest.approx(time[-1] - 0.2e-6)
+
+
+def test_edge_time_is_the_rising_edge():
+    time = sampled(1e-6)
+    enable = np.where((time > 0.3e-6) & (time < 0.6e-6), 1.8, 0.0)
+    assert wake.edge_time(time, enable, 0.9) == pytest.approx(0.3e-6, abs=0.2e-9)
+
+
+# ----------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------
+def test_reader_round_trip(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text("time v(vout_b)\n0 1.0\n1e-9 1.1\n2e-9 1.2\n")
+    waves = read_wrdata(path)
+    assert list(waves) == ["time", "v(vout_b)"]
+    assert waves["v(vout_b)"][2] == pytest.approx(1.2)
+
+
+def test_reader_missing_file(tmp_path):
+    with pytest.raises(WaveformError, match="no such"):
+        read_wrdata(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat"])
+def test_reader_garbled(name):
+    with pytest.raises(WaveformError):
+        read_wrdata(CASES / name)
+
+
+def test_missing_signal_is_named():
+    with pytest.raises(WaveformError, match="v\\(env\\)"):
+        signal({"time": np.zeros(2)}, "v(env)")
+
+
+def test_window_must_be_covered():
+    time = sampled(1e-6)
+    with pytest.raises(WaveformError):
+        ripple.ripple_pp(time, time, 0.5e-6, 2e-6)
+
+
+@pytest.mark.parametrize("module, extra", [(track, ["--start", "1e-6", "--stop", "2e-6", "--balance-from", "0"]),
+                                           (ripple, ["--start", "1e-6", "--stop", "2e-6"]),
+                                           (wake, [])])
+def test_commands_fail_on_a_missing_file(tmp_path, module, extra):
+    assert module.main(["--data", str(tmp_path / "absent.dat")] + extra) == 1
