@@ -39,9 +39,10 @@ $(CONTROLLER): rtl/etm_ctrl.sv
 # ----------------------------------------------------------------------
 # Main simulation: the envelope at typical
 # ----------------------------------------------------------------------
+# doc/track_tt.png is committed; this target makes it again.
 sim: all
-	signoff sim signoff/ermtrack.toml track --corner tt
-	$(PYTHON) -m measure.plot_track $(BUILD)/signoff/ermtrack.sim.track/spec/track/tt/track.dat $(BUILD)/track_tt.png
+	signoff sim signoff/ermtrack.toml track --corner tt --samples 0
+	$(PYTHON) -m measure.plot_track $(BUILD)/signoff/ermtrack.sim.track/spec/track/tt/track.dat doc/track_tt.png
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -89,6 +89,16 @@ slowly. The enable switches are at the top of each ladder, and a 150 ns
 delay after EN holds the outputs and the precharge until the bridge has
 settled.
 
+1.12 Switch-node slew
+---------------------
+With drivers of equal strength both ways, the 6 mm switches moved LX,
+CFP and CFN by over 2 V in well under a nanosecond. A driver turned on
+by such an edge while a body diode conducted (Q4 at the start of a
+(0,0) to (1,0) change) stopped ngspice with "timestep too small", and
+coupled Q3's gate 1.3 V above VIN. The turn-on devices of each ``gdrv``
+output stage are now a quarter of the turn-off devices, which limits the
+switch-node slew and leaves the dead-time sensing unchanged.
+
 2. Simulation
 =============
 
@@ -124,7 +134,14 @@ The die-side difference V(CFP) - V(CFN) spikes by up to 0.8 V at each
 edge through the pin and ESL inductance, which read as a balance error
 of 50 %. The benches take the voltage across the capacitor itself.
 
-2.6 Ringing in a current measurement
+2.6 GND is node 0
+-----------------
+ngspice takes any net named GND, in a subcircuit port too, as its own
+node 0. With the cells' ground port named GND, the package model of the
+ground pin was shorted and no ground bounce was simulated. The ground is
+named VSS in every cell and at the top.
+
+2.7 Ringing in a current measurement
 ------------------------------------
 The bias start-up bench read a current through a zero-volt source that
 alternated by 4 % from step to step with trapezoidal integration. The

@@ -105,14 +105,16 @@ the cover waits for.
      - On the sine alone CF hardly moves, so the balance row passes even
        with a broken swap.
      - medium
-     - ``track`` holds 2.4 V and 0.8 V for some microseconds before the
-       sine, and ``vcf_error_pct`` is the worst deviation over the dwells
-       and the sine.
-     - ``fc_balance`` and ``fc_balance_mismatch``.
+     - The ``ripple`` bench, which holds 0.8, 1.65 and 2.4 V for some
+       microseconds with long VIN/2 dwells, also measures the largest
+       deviation of CF. A row of the project's own holds it to the same
+       10 %. Adding the dwells to ``track`` instead would have made that
+       run 2.5 times longer.
+     - ``fc_balance_dc`` at every corner and level; ``fc_balance``.
    * - RC-3
      - The controller has no signal for the +-5 % swap and cannot hold
        B through a dwell.
      - medium
      - ``fcpre`` gives BHI and BLO. The controller holds the dwell's
        phase in a register and times the pass-through level by count.
-     - ``track`` (balance over the dwells). Later: the controller bench.
+     - ``fc_balance_dc``. Later: the controller bench.

@@ -1,0 +1,170 @@
+# ermtrack
+
+ermtrack is a hybrid envelope-tracking supply modulator for the PA supply of a
+time-division radio, designed at transistor level in SKY130. A class-AB linear
+amplifier sets the output and a hysteretic three-level buck supplies the slow part
+of the load current. The buck's flying capacitor is precharged to VIN/2 through
+its own switches at every enable, so the modulator can sleep between bursts
+without overshoot or switch stress at wake-up.
+
+## 1. Block diagram
+
+```
+ VENV --50R--> [la] -------------------------------+---- VOUT --> 50R || 100p
+                 | GP,GN                           |
+              [isense] --ISNS--> [hcomp] --H,L--> etm_ctrl --SA,SB,SWEN--> [lshift] --> [gdrv] --> [pstage] --LX--47uH--+
+                                                  ^    \--PRE,LAEN,BIASEN--> [lshift]                     | CFP,CFN
+              [fcpre] --DONE,B,BHI,BLO------------/                                                       CF (off chip)
+              [bias] --RDY--> etm_ctrl; 20 uA each to la, hcomp, fcpre
+```
+
+The buck is steered by the amplifier's own output current, which `isense` copies
+at 1/50 on the output gates. When that current leaves a window of +-4 mA, `hcomp`
+steps the switch node up or down one level, and the level-select comparator picks
+the pair of levels (0 and VIN/2, or VIN/2 and VIN) from VOUT against VIN/2. The
+controller (`rtl/etm_ctrl.sv`, cosimulated by d_cosim in Icarus) holds the VIN/2
+dwell's charge or discharge phase and swaps it, one switch pair at a time, when the
+flying capacitor leaves VIN/2 by 5 %.
+
+## 2. Operation
+
+EN high opens the controller's clock gate and starts the bias. Once the bias gives
+RDY, the controller asserts PRE: `fcpre` holds CFN at ground and charges CFP with a
+current-limited PMOS (about 150 mA), or discharges a capacitor that starts above
+VIN/2 + 5 %, and its own comparators end the charge. DONE lets the controller
+enable the amplifier, and the first rise of H starts the switcher. EN low passes
+through SHUTDOWN (LX held at ground for 2 us) into SLEEP, where the clock stops.
+
+The controller's states are listed in the following table.
+
+| State    | BIASEN | PRE          | LAEN | SWEN | Leaves on                                   |
+|----------|--------|--------------|------|------|---------------------------------------------|
+| SLEEP    | 0      | 0            | 0    | 0    | EN                                          |
+| WAKE     | 1      | after RDY    | 0    | 0    | DONE seen while precharging, or 1.5 us      |
+| IDLE     | 1      | 0            | 1    | 0    | first H                                     |
+| TRACK    | 1      | 0            | 1    | 1    | EN low                                      |
+| SHUTDOWN | 1      | 0            | 0    | 1    | 100 clock cycles, SA = SB = 0               |
+
+EN, RDY, DONE, H, B, BHI and BLO pass two flip-flops before they change the state
+or the held phase. In TRACK the switch state follows the raw H and L without clock
+latency, as the next table shows for positive inductor current.
+
+| L | H | (SA, SB)                 | LX    | CF                                   |
+|---|---|--------------------------|-------|--------------------------------------|
+| 0 | 0 | (0, 0)                   | 0     | out of the path                      |
+| 0 | 1 | (1, 0) or (0, 1), held   | VIN/2 | (1, 0) charges, (0, 1) discharges    |
+| 1 | 0 | (1, 0) or (0, 1), held   | VIN/2 | (1, 0) charges, (0, 1) discharges    |
+| 1 | 1 | (1, 1)                   | VIN   | out of the path                      |
+
+The phase of a VIN/2 dwell is taken from B (CF above VIN/2) when the dwell begins.
+When BHI or BLO shows that CF has moved 5 % from VIN/2 in the direction that the
+held phase drives it, the
+controller passes for two clock cycles through the pair's other level (0 when L is
+low, VIN when L is high) and then takes the other phase, so only one switch pair
+changes at a time.
+
+## 3. Results
+
+The table below gives every row of the locked specification. Figures come from
+the schematic (xschem netlists with junction areas and estimated wire loads, the
+controller cosimulated), from the run named under the table. "Pending" rows stand
+in `signoff/pending` with their reason.
+
+<!-- results: made by measure/results_table.py -->
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch | Status |
+|-----|-------|----|---------|--------|----------|--------|
+| function_tt | <= 40 mV | 16.59 |  |  |  | met |
+| tracking | <= 40 mV | 16.59 | 120.5 | 6.306 |  | pending, missed |
+| tracking_delay | <= 10 ns | 5.85 | 13.36 | 4.24 |  | pending, missed |
+| tracking_mismatch | <= 40 mV |  |  |  | 33.03 | met |
+| fc_balance | <= 10 % | 2.753 | 32.93 | 2.504 |  | pending, missed |
+| fc_balance_mismatch | <= 10 % |  |  |  | 4.142 | met |
+| efficiency | >= 50 % | 67.66 |  |  |  | met |
+| efficiency_stretch | >= 65 % | 67.66 |  |  |  | stretch, met |
+| ripple | <= 20 mV | 13.37 | 16.29 | 15.26 |  | met |
+| wakeup | <= 2 us | 1.959 | 2.999 | 1.703 |  | pending, missed |
+| wakeup_mismatch | <= 2 us |  |  |  | 2.945 | pending, missed |
+| wakeup_stretch | <= 1 us | 1.959 | 2.999 | 1.703 |  | stretch, missed |
+| quiescent | <= 4 mA | 3.119 |  |  |  | met |
+| quiescent_mismatch | <= 4 mA |  |  |  | 6.747 | pending, missed |
+| power_down | <= 2 uA | 0.01022 | 0.009074 | 0.08777 |  | met |
+| la_phase_margin | >= 45 deg | 56.64 | 52.59 | 57.7 |  | met |
+| la_gain_margin | >= 10 dB | 14.6 | 14.32 | 15.64 |  | met |
+| bias_startup | <= 0.5 us | 0.1016 | 0.1026 | 0.4106 |  | met |
+| bias_startup_ramp | <= 5 % | 0 | 0.0001571 | 0 |  | met |
+| model_agreement | <= 3 pp |  |  |  |  | pending, not measured |
+| logic_bench | <= 0 |  |  |  |  | pending, not measured |
+| logic_bench_checks | >= 100 |  |  |  |  | pending, not measured |
+| logic_reset | <= 0 |  |  |  |  | pending, not measured |
+| logic_drc | <= 0 |  |  |  |  | pending, not measured |
+| logic_antenna | <= 0 |  |  |  |  | pending, not measured |
+| logic_setup | >= 0 ns |  |  |  |  | pending, not measured |
+| logic_hold | >= 0 ns |  |  |  |  | pending, not measured |
+| logic_derate | >= 5 % |  |  |  |  | pending, not measured |
+| wakeup_charged | <= 2 us | 2.945 | 2.869 | 1.523 |  | pending, missed |
+| fc_balance_dc | <= 10 % | 7.719 | 8.029 | 7.191 |  | met |
+
+Run: schematic netlists, `signoff run signoff/ermtrack.toml` of 2026-12-20 on commit 763d53d, 34 minutes on 8 cores; the mismatch column is the worst of the fixed-seed samples at tt.
+<!-- end of results -->
+
+At ss_cold the precharge stops with CF at 64 % of VIN/2, which accounts for the
+misses of that corner. Every missed row and every part not built yet (the averaged
+model, the controller's own bench, reset test and flow, the layout and the planted
+faults) stands in `signoff/pending` with its reason. A `track` run takes about
+16 minutes on one core, over the 5 minutes planned for a whole-circuit run.
+
+## 4. Pins
+
+The top cell `etm_top` (`spice/etm_top.spice`) has the following pins. The ground
+pin is VSS, because ngspice takes any net named GND as its own node 0 and would
+short the package model of the ground pin.
+
+| Pin    | Direction | Level          | Function                                   |
+|--------|-----------|----------------|--------------------------------------------|
+| VIN    | supply    | 3.0 to 3.6 V   | power stage, amplifier and analog supply   |
+| VDD18  | supply    | 1.8 V          | controller and level-shifter inputs        |
+| VSS    | ground    | 0 V            | one ground for every block                 |
+| VENV   | input     | 0.6 to 2.4 V   | envelope, driven through 50 ohm            |
+| VOUT   | output    | 0.6 to 2.4 V   | PA supply, amplifier output, inductor return |
+| LX     | output    | 0 to VIN       | switch node to the 47 uH inductor          |
+| CFP    | inout     | VIN/2 to VIN   | flying-capacitor top plate                 |
+| CFN    | inout     | 0 to VIN/2     | flying-capacitor bottom plate              |
+| EN     | input     | 1.8 V logic    | wake (high) and sleep (low)                |
+| CLK    | input     | 1.8 V, 50 MHz  | controller clock                           |
+| RST_N  | input     | 1.8 V logic    | controller reset, active low               |
+| READY  | output    | 1.8 V logic    | precharge done, output tracking            |
+
+## 5. Use
+
+Two commands cover the work:
+
+| Command      | Does                                                                                  |
+|--------------|---------------------------------------------------------------------------------------|
+| `make sim`   | builds the netlists and the controller, runs the whole modulator on the envelope at tt, and writes `doc/track_tt.png` |
+| `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`signoff` is the project's sign-off tool and must be installed (`signoff help`).
+It runs the benches at the corners and with mismatch, and holds each figure to the
+specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending`.
+
+The tools used are ngspice (with d_cosim and Icarus), xschem, Icarus Verilog,
+Python 3 with numpy, matplotlib and pytest, and the SKY130 PDK under `$PDK_ROOT`.
+`.ci/run` installs the Python packages and runs `make check` on a clean clone.
+
+## 6. Layout of the repository
+
+| Folder     | Contents                                                           |
+|------------|--------------------------------------------------------------------|
+| `xschem/`  | leaf cells: la, isense, hcomp, lshift, gdrv, pstage, fcpre, bias   |
+| `spice/`   | `etm_core` (analog blocks wired) and `etm_top` (with the controller) |
+| `rtl/`     | the controller in SystemVerilog                                    |
+| `benches/` | ngspice decks run by the sign-off tool, and the board model        |
+| `measure/` | Python measurements that the benches call, with tests in `tests/`  |
+| `signoff/` | the configuration, the locked limits and the pending list          |
+| `doc/`     | plan review, design notes and plots                                |
+
+![VOUT against the envelope at tt](doc/track_tt.png)
+
+The plot is made by `make sim` (`measure/plot_track.py`) from the schematic run of
+the `track` bench at tt.
