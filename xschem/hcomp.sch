@@ -79,7 +79,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 600 250 0 0 {name=RS1 L=47.7 model=res_hig
 C {lab_pin.sym} 600 220 0 0 {name=l39 sel=true lab=s0}
 C {lab_pin.sym} 600 280 0 0 {name=l40 sel=true lab=thh}
 C {lab_pin.sym} 580 250 0 0 {name=l41 sel=true lab=VSS}
-T {0.76 VIN tap for +80 uA} 630 290 0 0 0.2 0.2 {}
+T {0.74 VIN tap, +80 uA into 10 k} 630 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 250 0 0 {name=RS2 L=43.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 220 0 0 {name=l42 sel=true lab=thh}
 C {lab_pin.sym} 900 280 0 0 {name=l43 sel=true lab=tlh}
@@ -97,7 +97,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1800 250 0 0 {name=RS5 L=47.7 model=res_hi
 C {lab_pin.sym} 1800 220 0 0 {name=l51 sel=true lab=thl}
 C {lab_pin.sym} 1800 280 0 0 {name=l52 sel=true lab=s5}
 C {lab_pin.sym} 1780 250 0 0 {name=l53 sel=true lab=VSS}
-T {0.24 VIN tap for -80 uA} 1830 290 0 0 0.2 0.2 {}
+T {0.26 VIN tap, -80 uA into 10 k} 1830 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 250 0 0 {name=MSN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2080 250 0 0 {name=l54 sel=true lab=EN}
 C {lab_pin.sym} 2120 220 0 1 {name=l55 sel=true lab=s5}
