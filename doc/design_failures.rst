@@ -7,7 +7,11 @@ ermtrack design notes
 =======================
 
 Each note gives a failure met while the first cut was built, its cause and
-the fix. The runs named are schematic runs at tt unless a corner is given.
+the fix. The figures in section 1 come from block test decks on the
+schematic at tt (unless a corner is given), which were run while the cells
+were designed and are not kept in the repository. The figures in section 2
+come from the whole-modulator benches in ``benches/`` at tt, run with
+``signoff sim``.
 
 1. Circuits
 ===========
