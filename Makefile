@@ -10,7 +10,7 @@ CONTROLLER := $(BUILD)/rtl/etm_ctrl.vvp
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl sim check test clean
+.PHONY: all netlists rtl sim check test results clean
 
 all: netlists rtl
 
@@ -50,12 +50,23 @@ sim: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The CPU time of every signoff run, ngspice included, is summed against
+# the 150 core-minute budget.
 check: all test
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@status=0; : > $(BUILD)/signoff_cpu.txt; \
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -a -o $(BUILD)/signoff_cpu.txt -f "$$config %U %S %e" signoff run $$config || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
+	echo "---- sign-off CPU time ----"; \
+	awk '{ cpu += $$2 + $$3; wall += $$4; printf "%-28s %8.1f core-min %6.1f min\n", $$1, ($$2 + $$3) / 60, $$4 / 60 } \
+	     END { printf "%-28s %8.1f core-min %6.1f min (budget 150 core-min)\n", "total", cpu / 60, wall / 60 }' \
+	  $(BUILD)/signoff_cpu.txt; \
 	exit $$status
+
+# README results table from the last whole run of signoff/ermtrack.toml
+results:
+	$(PYTHON) -m measure.results_table $(BUILD)/signoff/ermtrack --run "$(RUN)"
 
 clean:
 	rm -rf $(BUILD)

@@ -38,8 +38,16 @@ cload vout_b 0 100p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(xb.vin) v(vbat) v(v18) i(vbat) i(v18)
-tran 0.5n 5.1u 0 1n
-wrdata track.dat v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(xb.vin) v(vbat) v(v18) i(vbat) i(v18)
+save v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(xb.lout_n) v(xb.vin) v(vbat) v(v18) i(vbat) i(v18)
+tran 0.5n 3.45u 0 1n
+let end_us = time[length(time) - 1] * 1e6
+echo "end_us = $&end_us"
+
+* Stored-energy and current-sense values as constant columns
+let cf_farad = @c.xb.cfly[capacitance] + 0*time
+let l_henry = @l.xb.lout[inductance] + 0*time
+let cload_farad = @cload[capacitance] + 0*time
+let dcr_ohm = @r.xb.rout[resistance] + 0*time
+wrdata track.dat v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(xb.lout_n) v(xb.vin) v(vbat) v(v18) i(vbat) i(v18) cf_farad l_henry cload_farad dcr_ohm
 .endc
 .end

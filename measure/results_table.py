@@ -1,10 +1,15 @@
 # ======================================================================
 # results_table.py    README results table from a sign-off run
 # ======================================================================
-"""Write the results table of README.md from a run's spec/values.csv."""
+"""Write the results table of README.md from a sign-off run.
+
+The figures come from the run's spec/values.csv and each row's status from
+its report.json, so the table judges nothing itself.
+"""
 
 import argparse
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -71,15 +76,29 @@ def split(entries):
     return corners, samples
 
 
-def status(row, value, pending):
-    if value is None:
-        return "pending, not measured" if pending else "not measured"
-    ok = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
-    if row.get("stretch"):
-        return "stretch, met" if ok else "stretch, missed"
-    if ok:
+def load_statuses(path):
+    """{row: (status, pending reason or None)} from a sign-off report.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no report from a run")
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["spec"]["items"]
+        return {item["name"]: (item["status"], item.get("pending")) for item in items}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ResultsError(f"{path}: not a report with a spec check ({error})") from None
+
+
+def status(row, statuses):
+    """The row's status as the sign-off report gives it."""
+    if row["name"] not in statuses:
+        return "stretch, gates nothing" if row.get("stretch") else "not run"
+    verdict, pending = statuses[row["name"]]
+    if verdict == "pass":
         return "met"
-    return "pending, missed" if pending else "missed"
+    if verdict == "fail":
+        return "pending, missed" if pending else "missed"
+    return verdict
 
 
 def limit_text(row):
@@ -92,7 +111,7 @@ def limit_text(row):
     return " ".join(parts) + (f" {unit}" if unit else "")
 
 
-def table(rows, values, pending_keys, name):
+def table(rows, values, statuses):
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | Mismatch | Status |",
              "|-----|-------|----|---------|--------|----------|--------|"]
     for row in rows:
@@ -103,19 +122,9 @@ def table(rows, values, pending_keys, name):
             value = worst(row, corners.get(corner, []))
             cells.append("" if value is None else f"{value:.4g}")
         sample = worst(row, samples)
-        every = worst(row, entries)
-        pending = f"{name}:spec:{row['name']}" in pending_keys
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) +
-                     f" | {'' if sample is None else f'{sample:.4g}'} | {status(row, every, pending)} |")
+                     f" | {'' if sample is None else f'{sample:.4g}'} | {status(row, statuses)} |")
     return "\n".join(lines)
-
-
-def pending_keys(path):
-    keys = set()
-    for line in Path(path).read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            keys.add(line.split()[0])
-    return keys
 
 
 def replace_block(text, block):
@@ -128,15 +137,15 @@ def replace_block(text, block):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser.add_argument("run_folder", help="build/signoff/NAME of a signoff run")
     parser.add_argument("--run", required=True, help="words naming the run, printed under the table")
     parser.add_argument("--readme", default="README.md")
-    parser.add_argument("--name", default="ermtrack")
     args = parser.parse_args(argv)
     try:
         rows = load_rows("signoff/ermtrack.limits.toml", "signoff/ermtrack.toml")
-        values = load_values(args.values)
-        block = table(rows, values, pending_keys("signoff/pending"), args.name)
+        folder = Path(args.run_folder)
+        values = load_values(folder / "spec" / "values.csv")
+        block = table(rows, values, load_statuses(folder / "report.json"))
         block += f"\n\nRun: {args.run}."
         readme = Path(args.readme)
         readme.write_text(replace_block(readme.read_text(), block))

@@ -1,7 +1,7 @@
 # ======================================================================
 # track.py    tracking error, delay, CF balance and efficiency
 # ======================================================================
-"""Figures of the track bench, printed as 'name = number'."""
+"""Figures of the track benches, printed as 'name = number'."""
 
 import argparse
 import os
@@ -51,18 +51,62 @@ def balance_error_pct(time, cfp, cfn, vin, start, stop):
     return float(np.max(np.abs((cfp[mask] - cfn[mask]) - half) / half) * 100)
 
 
-def efficiency_pct(time, vout, rload, supplies, start, stop):
+def stored_energy(capacitors, inductors, index):
+    """Energy in the given capacitors (C, V) and inductors (L, I) at one sample."""
+    energy = sum(0.5 * c * v[index] ** 2 for c, v in capacitors)
+    return energy + sum(0.5 * inductance * i[index] ** 2 for inductance, i in inductors)
+
+
+def efficiency_pct(time, vout, rload, supplies, start, stop, capacitors=(), inductors=()):
     """Load power over the power drawn from the supplies, in %.
 
     supplies is a list of (voltage, current) pairs with ngspice's sign, so a
-    source that delivers power has a negative current.
+    source that delivers power has a negative current. The energy that the
+    window leaves in the capacitors (C, V) and inductors (L, I), such as CF,
+    the inductor and the load capacitor, is taken off the input energy.
     """
-    window(time, start, stop)
+    mask = window(time, start, stop)
     p_out = average(time, vout**2 / rload, start, stop)
     p_in = sum(average(time, -v * i, start, stop) for v, i in supplies)
+
+    inside = np.flatnonzero(mask)
+    first, last = inside[0], inside[-1]
+    stored = stored_energy(capacitors, inductors, last) - stored_energy(capacitors, inductors, first)
+    p_in -= stored / (stop - start)
     if p_in <= 0:
         raise WaveformError(f"supplies deliver no power ({p_in:.3g} W)")
     return float(p_out / p_in * 100)
+
+
+def mean_current(time, current, start, stop):
+    """Time average of a current over [start, stop]."""
+    window(time, start, stop)
+    return float(average(time, current, start, stop))
+
+
+def drift_pct(time, current, start, stop):
+    """Change of the mean over [start, stop] against the window before it, in %."""
+    length = stop - start
+    now = mean_current(time, current, start, stop)
+    before = mean_current(time, current, start - length, start)
+    if now == 0:
+        raise WaveformError("mean current is zero")
+    return float(abs(now - before) / abs(now) * 100)
+
+
+def share_error_pct(inductor_mean, load_mean):
+    """How far the inductor's mean current falls short of the load's, in %."""
+    if load_mean <= 0:
+        raise WaveformError(f"load mean current {load_mean:.3g} A is not positive")
+    return float((load_mean - inductor_mean) / load_mean * 100)
+
+
+def constant(waves, name):
+    """A bench value written as a constant column, such as a device's capacitance."""
+    values = signal(waves, name)
+    if not np.all(values == values[0]) or values[0] <= 0:
+        raise WaveformError(f"{name} is not a positive constant")
+    return float(values[0])
 
 
 def main(argv=None):
@@ -78,14 +122,23 @@ def main(argv=None):
     try:
         waves = read_wrdata(data)
         time = signal(waves, "time")
-        delay, error = tracking_error(time, signal(waves, "v(env)"), signal(waves, "v(vout_b)"),
-                                      args.start, args.stop)
+        vout = signal(waves, "v(vout_b)")
+        cf_voltage = signal(waves, "v(xb.cfp_b)") - signal(waves, "v(xb.cf_bottom)")
+        inductor = (signal(waves, "v(xb.lout_n)") - vout) / constant(waves, "dcr_ohm")
+        delay, error = tracking_error(time, signal(waves, "v(env)"), vout, args.start, args.stop)
         balance = balance_error_pct(time, signal(waves, "v(xb.cfp_b)"), signal(waves, "v(xb.cf_bottom)"),
                                     signal(waves, "v(vbat)"), args.balance_from, args.stop)
-        efficiency = efficiency_pct(time, signal(waves, "v(vout_b)"), args.rload,
+        efficiency = efficiency_pct(time, vout, args.rload,
                                     [(signal(waves, "v(vbat)"), signal(waves, "i(vbat)")),
                                      (signal(waves, "v(v18)"), signal(waves, "i(v18)"))],
-                                    args.start, args.stop)
+                                    args.start, args.stop,
+                                    capacitors=[(constant(waves, "cf_farad"), cf_voltage),
+                                                (constant(waves, "cload_farad"), vout)],
+                                    inductors=[(constant(waves, "l_henry"), inductor)])
+        il_mean = mean_current(time, inductor, args.start, args.stop)
+        load_mean = mean_current(time, vout / args.rload, args.start, args.stop)
+        il_drift = drift_pct(time, inductor, args.start, args.stop)
+        il_error = share_error_pct(il_mean, load_mean)
     except WaveformError as error:
         print(f"track: {error}", file=sys.stderr)
         return 1
@@ -94,6 +147,11 @@ def main(argv=None):
     print(f"delay_ns = {delay * 1e9:.3f}")
     print(f"vcf_error_pct = {balance:.3f}")
     print(f"efficiency_pct = {efficiency:.3f}")
+    print(f"il_mean_ma = {il_mean * 1e3:.3f}")
+    print(f"iload_mean_ma = {load_mean * 1e3:.3f}")
+    print(f"il_share_pct = {100 - il_error:.3f}")
+    print(f"il_error_pct = {abs(il_error):.3f}")
+    print(f"il_drift_pct = {il_drift:.3f}")
     return 0
 
 

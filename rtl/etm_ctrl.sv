@@ -158,12 +158,35 @@ module etm_ctrl #(
     end
 
     // ------------------------------------------------------------------
+    // Level select
+    // ------------------------------------------------------------------
+    // L moves a pair only at a clock edge, and only when H did not change
+    // in the period before it. For one period after an L move the decode
+    // takes H as sampled at that edge. Two pairs therefore never move less
+    // than one clock period apart, so their hard commutations never overlap.
+    logic level, level_q, h_q;
+
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            level   <= 1'b0;
+            level_q <= 1'b0;
+            h_q     <= 1'b0;
+        end else begin
+            if (h == h_q) level <= l;
+            level_q <= level;
+            h_q     <= h;
+        end
+    end
+
+    wire h_move = (level == level_q) ? h : h_q;
+
+    // ------------------------------------------------------------------
     // Balance phase of the VIN/2 dwell
     // ------------------------------------------------------------------
     // The phase is taken from B when a dwell begins and held through it.
     // A swap passes through the pair's other level, so only one pair
     // changes at a time.
-    wire  middle = l ^ h;
+    wire  middle = level ^ h_move;
     logic middle_q;
     logic phase_held;
     logic swapping;
@@ -201,7 +224,7 @@ module etm_ctrl #(
     // ------------------------------------------------------------------
     // Switch decode
     // ------------------------------------------------------------------
-    // H, L and the held phase act without clock latency in TRACK.
+    // H and the held phase act without clock latency in TRACK.
     always_comb begin
         sa     = 1'b0;
         sb     = 1'b0;
@@ -229,8 +252,8 @@ module etm_ctrl #(
                 ready  = 1'b1;
                 swen   = 1'b1;
                 if (!middle || swapping) begin
-                    sa = l;
-                    sb = l;
+                    sa = level;
+                    sb = level;
                 end else begin
                     sa = ~phase;
                     sb = phase;

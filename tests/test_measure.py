@@ -85,6 +85,65 @@ def test_efficiency_known():
     assert value == pytest.approx(60.0, rel=1e-3)
 
 
+def test_efficiency_takes_off_the_stored_energy():
+    time = sampled(1e-6)
+    vout = np.full_like(time, 1.5)
+    p_out = 1.5**2 / 50
+    vin = np.full_like(time, 3.3)
+    # CF of 47 nF charges from 1.50 to 1.60 V over the window, 7.3 nJ, so the
+    # supply's 0.8 us carries that energy on top of a 60 % efficient load
+    cf_voltage = 1.5 + 0.1 * time / 0.8e-6
+    stored = 0.5 * 47e-9 * (1.6**2 - 1.5**2)
+    i_vin = -(p_out / 0.6 + stored / 0.8e-6) / 3.3
+    supplies = [(vin, np.full_like(time, i_vin))]
+    corrected = track.efficiency_pct(time, vout, 50, supplies, 0, 0.8e-6, capacitors=[(47e-9, cf_voltage)])
+    assert corrected == pytest.approx(60.0, rel=2e-3)
+    uncorrected = track.efficiency_pct(time, vout, 50, supplies, 0, 0.8e-6)
+    assert uncorrected < 57.0
+
+
+def test_efficiency_energy_given_back_by_the_inductor():
+    time = sampled(1e-6)
+    vout = np.full_like(time, 1.5)
+    p_out = 1.5**2 / 50
+    # 47 uH from 40 to 20 mA gives back 28.2 nJ over the window
+    current = 40e-3 - 20e-3 * time / 0.8e-6
+    released = 0.5 * 47e-6 * (40e-3**2 - 20e-3**2)
+    i_vin = -(p_out / 0.6 - released / 0.8e-6) / 3.3
+    value = track.efficiency_pct(time, vout, 50, [(np.full_like(time, 3.3), np.full_like(time, i_vin))],
+                                 0, 0.8e-6, inductors=[(47e-6, current)])
+    assert value == pytest.approx(60.0, rel=2e-3)
+
+
+def test_mean_current_and_drift():
+    time = sampled(3e-6)
+    # 30 mA with 5 MHz swing, after a ramp from 20 mA that ends at 1 us
+    current = np.minimum(20e-3 + 10e-3 * time / 1e-6, 30e-3) + 18e-3 * np.sin(2 * np.pi * FREQ * time)
+    assert track.mean_current(time, current, 2.0e-6, 2.8e-6) == pytest.approx(30e-3, rel=1e-3)
+    assert track.drift_pct(time, current, 2.0e-6, 2.8e-6) == pytest.approx(0.0, abs=0.05)
+    # 0.6 to 1.2 us averages 28.67 mA, the 0.6 us before it 23 mA
+    early = track.drift_pct(time, current, 0.6e-6, 1.2e-6)
+    assert early == pytest.approx((28.667 - 23.0) / 28.667 * 100, rel=0.01)
+
+
+@pytest.mark.parametrize("inductor, load, expected", [(28.5e-3, 30e-3, 5.0), (31.5e-3, 30e-3, -5.0)])
+def test_share_error_sign(inductor, load, expected):
+    assert track.share_error_pct(inductor, load) == pytest.approx(expected)
+
+
+def test_share_error_needs_a_load():
+    with pytest.raises(WaveformError):
+        track.share_error_pct(10e-3, 0.0)
+
+
+def test_constant_column_must_be_constant():
+    with pytest.raises(WaveformError):
+        track.constant({"cf_farad": np.array([47e-9, 48e-9])}, "cf_farad")
+    with pytest.raises(WaveformError):
+        track.constant({"cf_farad": np.array([0.0, 0.0])}, "cf_farad")
+    assert track.constant({"cf_farad": np.array([47e-9, 47e-9])}, "cf_farad") == 47e-9
+
+
 def test_efficiency_rejects_a_supply_that_delivers_nothing():
     time = sampled(1e-6)
     with pytest.raises(WaveformError):

@@ -1,6 +1,8 @@
 # ======================================================================
 # test_results_table.py    results table of the README
 # ======================================================================
+import json
+
 import pytest
 
 from measure import results_table as rt
@@ -21,11 +23,40 @@ def test_worst_of_a_min_row_is_the_smallest(values):
     assert rt.worst(ROW_MIN, entries) == 55.0
 
 
-def test_status_and_pending():
-    assert rt.status(ROW_MAX, 19.9, False) == "met"
-    assert rt.status(ROW_MAX, 20.1, True) == "pending, missed"
-    assert rt.status(ROW_MIN, 49.0, False) == "missed"
-    assert rt.status(ROW_MAX, None, True) == "pending, not measured"
+REPORT = {"checks": {"spec": {"items": [
+    {"name": "ripple", "status": "pass", "text": "8.5 mV (at most 20) at tt"},
+    {"name": "efficiency", "status": "fail", "text": "49 % (at least 50) at tt"},
+    {"name": "wakeup", "status": "fail", "text": "3.0 us (at most 2) at ss_cold", "pending": "precharge ends early"},
+]}}}
+
+
+def test_status_is_taken_from_the_report(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(REPORT))
+    statuses = rt.load_statuses(path)
+    assert rt.status(ROW_MAX, statuses) == "met"
+    assert rt.status(ROW_MIN, statuses) == "missed"
+    assert rt.status({"name": "wakeup", "max": 2}, statuses) == "pending, missed"
+    assert rt.status({"name": "absent", "max": 1}, statuses) == "not run"
+    assert rt.status({"name": "absent", "max": 1, "stretch": True}, statuses) == "stretch, gates nothing"
+
+
+def test_status_does_not_judge_the_figure():
+    # a passing figure that the report failed stays failed
+    statuses = {"ripple": ("fail", None)}
+    assert rt.status(ROW_MAX, statuses) == "missed"
+
+
+def test_report_missing_or_garbled(tmp_path):
+    with pytest.raises(rt.ResultsError):
+        rt.load_statuses(tmp_path / "absent.json")
+    path = tmp_path / "report.json"
+    path.write_text("{not json")
+    with pytest.raises(rt.ResultsError):
+        rt.load_statuses(path)
+    path.write_text(json.dumps({"checks": {"lock": {"items": []}}}))
+    with pytest.raises(rt.ResultsError):
+        rt.load_statuses(path)
 
 
 def test_samples_kept_apart():

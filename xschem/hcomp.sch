@@ -53,16 +53,16 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l22 sel=true lab=VIN}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 sel=true lab=tt1}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 sel=true lab=VIN}
 T {switch, 60 ohm} 1530 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=RT1 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=RT1 L=5.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l25 sel=true lab=tt1}
 C {lab_pin.sym} 1800 30 0 0 {name=l26 sel=true lab=ISNS}
 C {lab_pin.sym} 1780 0 0 0 {name=l27 sel=true lab=VSS}
-T {20 k, Thevenin 10 k at VIN/2} 1830 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=RT2 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {6.6 k, Thevenin 3.3 k at VIN/2} 1830 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=RT2 L=5.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l28 sel=true lab=ISNS}
 C {lab_pin.sym} 2100 30 0 0 {name=l29 sel=true lab=tt2}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 sel=true lab=VSS}
-T {20 k} 2130 40 0 0 0.2 0.2 {}
+T {6.6 k, linear over +-16 mA} 2130 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 250 0 0 {name=MTN W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l31 sel=true lab=EN}
 C {lab_pin.sym} 20 220 0 1 {name=l32 sel=true lab=tt2}
@@ -75,12 +75,12 @@ C {lab_pin.sym} 320 220 0 1 {name=l36 sel=true lab=VIN}
 C {lab_pin.sym} 320 280 0 1 {name=l37 sel=true lab=s0}
 C {lab_pin.sym} 320 250 0 1 {name=l38 sel=true lab=VIN}
 T {string switch} 330 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 250 0 0 {name=RS1 L=47.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 250 0 0 {name=RS1 L=76.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 220 0 0 {name=l39 sel=true lab=s0}
 C {lab_pin.sym} 600 280 0 0 {name=l40 sel=true lab=thh}
 C {lab_pin.sym} 580 250 0 0 {name=l41 sel=true lab=VSS}
-T {0.74 VIN tap, +80 uA into 10 k} 630 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 250 0 0 {name=RS2 L=43.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {0.58 VIN tap, +80 uA into 3.3 k} 630 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 250 0 0 {name=RS2 L=14.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 220 0 0 {name=l42 sel=true lab=thh}
 C {lab_pin.sym} 900 280 0 0 {name=l43 sel=true lab=tlh}
 C {lab_pin.sym} 880 250 0 0 {name=l44 sel=true lab=VSS}
@@ -89,15 +89,15 @@ C {lab_pin.sym} 1200 220 0 0 {name=l45 sel=true lab=tlh}
 C {lab_pin.sym} 1200 280 0 0 {name=l46 sel=true lab=tll}
 C {lab_pin.sym} 1180 250 0 0 {name=l47 sel=true lab=VSS}
 T {about 30 mV for level select} 1230 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 250 0 0 {name=RS4 L=43.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 250 0 0 {name=RS4 L=14.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 220 0 0 {name=l48 sel=true lab=tll}
 C {lab_pin.sym} 1500 280 0 0 {name=l49 sel=true lab=thl}
 C {lab_pin.sym} 1480 250 0 0 {name=l50 sel=true lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 250 0 0 {name=RS5 L=47.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 250 0 0 {name=RS5 L=76.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 220 0 0 {name=l51 sel=true lab=thl}
 C {lab_pin.sym} 1800 280 0 0 {name=l52 sel=true lab=s5}
 C {lab_pin.sym} 1780 250 0 0 {name=l53 sel=true lab=VSS}
-T {0.26 VIN tap, -80 uA into 10 k} 1830 290 0 0 0.2 0.2 {}
+T {0.42 VIN tap, -80 uA into 3.3 k} 1830 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 250 0 0 {name=MSN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2080 250 0 0 {name=l54 sel=true lab=EN}
 C {lab_pin.sym} 2120 220 0 1 {name=l55 sel=true lab=s5}
@@ -452,3 +452,58 @@ C {capa.sym} 1800 2250 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire l
 C {lab_pin.sym} 1800 2220 0 0 {name=l298 sel=true lab=ISNS}
 C {lab_pin.sym} 1800 2280 0 0 {name=l299 sel=true lab=VSS}
 T {sense line from the replicas} 1830 2290 0 0 0.2 0.2 {}
+T {mean current of the amplifier, moving the level-select threshold} 0 2390 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2500 0 0 {name=RF1 L=95 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2470 0 0 {name=l300 sel=true lab=ISNS}
+C {lab_pin.sym} 0 2530 0 0 {name=l301 sel=true lab=im1}
+C {lab_pin.sym} -20 2500 0 0 {name=l302 sel=true lab=VSS}
+T {100 k, 250 ns with 2.5 pF} 30 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2500 0 0 {name=CF1 model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
+C {lab_pin.sym} 300 2470 0 0 {name=l303 sel=true lab=im1}
+C {lab_pin.sym} 300 2530 0 0 {name=l304 sel=true lab=VSS}
+T {2.5 pF} 330 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 2500 0 0 {name=RF2 L=95 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2470 0 0 {name=l305 sel=true lab=im1}
+C {lab_pin.sym} 600 2530 0 0 {name=l306 sel=true lab=imean}
+C {lab_pin.sym} 580 2500 0 0 {name=l307 sel=true lab=VSS}
+T {second section, 5 MHz down 60 times} 630 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2500 0 0 {name=CF2 model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
+C {lab_pin.sym} 900 2470 0 0 {name=l308 sel=true lab=imean}
+C {lab_pin.sym} 900 2530 0 0 {name=l309 sel=true lab=VSS}
+T {2.5 pF} 930 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2750 0 0 {name=MC1B W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -20 2750 0 0 {name=l310 sel=true lab=tlh}
+C {lab_pin.sym} 20 2720 0 1 {name=l311 sel=true lab=c1}
+C {lab_pin.sym} 20 2780 0 1 {name=l312 sel=true lab=ctb}
+C {lab_pin.sym} 20 2750 0 1 {name=l313 sel=true lab=VSS}
+T {mean pair, 66 mV/mA} 30 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2750 0 0 {name=MC2B W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 280 2750 0 0 {name=l314 sel=true lab=imean}
+C {lab_pin.sym} 320 2720 0 1 {name=l315 sel=true lab=co1}
+C {lab_pin.sym} 320 2780 0 1 {name=l316 sel=true lab=ctb}
+C {lab_pin.sym} 320 2750 0 1 {name=l317 sel=true lab=VSS}
+T {mean pair, 66 mV/mA} 330 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2750 0 0 {name=MCTB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 580 2750 0 0 {name=l318 sel=true lab=IB}
+C {lab_pin.sym} 620 2720 0 1 {name=l319 sel=true lab=ctb}
+C {lab_pin.sym} 620 2780 0 1 {name=l320 sel=true lab=VSS}
+C {lab_pin.sym} 620 2750 0 1 {name=l321 sel=true lab=VSS}
+T {tail 20 uA, equal weight} 630 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2750 0 0 {name=MD1B W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 880 2750 0 0 {name=l322 sel=true lab=imean}
+C {lab_pin.sym} 920 2720 0 1 {name=l323 sel=true lab=d1}
+C {lab_pin.sym} 920 2780 0 1 {name=l324 sel=true lab=dtb}
+C {lab_pin.sym} 920 2750 0 1 {name=l325 sel=true lab=VSS}
+T {mean pair, 66 mV/mA} 930 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2750 0 0 {name=MD2B W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1180 2750 0 0 {name=l326 sel=true lab=tll}
+C {lab_pin.sym} 1220 2720 0 1 {name=l327 sel=true lab=do1}
+C {lab_pin.sym} 1220 2780 0 1 {name=l328 sel=true lab=dtb}
+C {lab_pin.sym} 1220 2750 0 1 {name=l329 sel=true lab=VSS}
+T {mean pair, 66 mV/mA} 1230 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 2750 0 0 {name=MDTB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1480 2750 0 0 {name=l330 sel=true lab=IB}
+C {lab_pin.sym} 1520 2720 0 1 {name=l331 sel=true lab=dtb}
+C {lab_pin.sym} 1520 2780 0 1 {name=l332 sel=true lab=VSS}
+C {lab_pin.sym} 1520 2750 0 1 {name=l333 sel=true lab=VSS}
+T {tail 20 uA, equal weight} 1530 2790 0 0 0.2 0.2 {}
