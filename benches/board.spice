@@ -9,7 +9,7 @@
 .param lnom   = 47u
 .param ldcr   = 1
 .param lq     = 25
-.param cfnom  = 47n
+.param cfnom  = 56n
 .param cfesr  = 20m
 .param cfesl  = 0.4n
 .param lpin   = 0.5n
