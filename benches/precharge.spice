@@ -77,13 +77,13 @@ lfly   cf_esl cfn_b {cfesl}
 * ----------------------------------------------------------------------
 * DONE time and CF error at the end of the record
 * ----------------------------------------------------------------------
-* The record ends 1 us after the slowest DONE seen, so CF has stopped.
-* A missing DONE prints the record length, which fails the row.
+* CF is read at the end of the record, well after DONE, so the ESL ringing has
+* died out. cf_error_pct is the magnitude and cf_error_signed_pct the signed
+* error.
 .control
 set num_threads=1
 save v(cfp_b) v(cf_bottom) v(done) v(pre_s) v(vbat) v(v18)
 tran 0.5n 2.6u 0 2n
-let tdone = 2.6e-6
 let logic_mid = v(v18)[0] / 2
 meas tran tpre_edge when v(pre_s)=$&logic_mid rise=1
 meas tran tdone when v(done)=$&logic_mid rise=1
