@@ -10,7 +10,7 @@ CONTROLLER := $(BUILD)/rtl/etm_ctrl.vvp
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl sim check test results clean
+.PHONY: all netlists rtl sim check test results crossed clean
 
 all: netlists rtl
 
@@ -63,6 +63,24 @@ check: all test
 	     END { printf "%-28s %8.1f core-min %6.1f min (budget 150 core-min)\n", "total", cpu / 60, wall / 60 }' \
 	  $(BUILD)/signoff_cpu.txt; \
 	exit $$status
+
+# ----------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------
+# Each block's shortest bench once at the crossings of process,
+# temperature, supply and passives. doc/crossed.rst is written from the
+# runs' output, failures included.
+CROSSED_CONFIG  := signoff/crossed/ermtrack_crossed.toml
+CROSSED_CORNERS := ss_hot ff_cold_low ss_passives_low ff_passives_high
+CROSSED_BENCHES := bias_start la_loop
+
+crossed: all
+	@mkdir -p $(BUILD)/crossed
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  echo "== $$bench $$corner"; \
+	  signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 2>&1 | grep -v '^Not a sign-off'; \
+	done; done > $(BUILD)/crossed/runs.txt
+	$(PYTHON) -m measure.crossed $(BUILD)/crossed/runs.txt doc/crossed.rst
 
 # README results table from the last whole run of signoff/ermtrack.toml
 results:

@@ -28,7 +28,10 @@ cin_blo  BLO   VSS 10f
 
 aadc [CLK RST_N EN RDY DONE H L B BHI BLO]
 + [d_clk d_rst_n d_en d_rdy d_done d_h d_l d_b d_bhi d_blo] ctrl_in
-.model ctrl_in adc_bridge(in_low={0.45*vdd_ctl} in_high={0.55*vdd_ctl}
+* One threshold at half the supply, as a CMOS input has. Between two
+* thresholds the bridge gives an unknown state, and a clock that passes
+* from 0 through x to 1 gives the controller two rising edges.
+.model ctrl_in adc_bridge(in_low={0.5*vdd_ctl} in_high={0.5*vdd_ctl}
 + rise_delay=10p fall_delay=10p)
 
 * ----------------------------------------------------------------------
