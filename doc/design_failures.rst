@@ -103,6 +103,49 @@ coupled Q3's gate 1.3 V above VIN. The turn-on devices of each ``gdrv``
 output stage are now a quarter of the turn-off devices, which limits the
 switch-node slew and leaves the dead-time sensing unchanged.
 
+1.13 Outer current thresholds do not settle the mean
+----------------------------------------------------
+Allowing VIN in the lower pair while the amplifier sources more than
+about 12 mA acts only while the inductor's mean current is still 3 to
+9 mA short of the load's, because the outer threshold is crossed only near
+the current's peaks, where VOUT is above VIN/2 already. Forcing the pair
+from comparators on the filtered mean instead overshoots by about 8 mA
+and cycles with a 2 us period, because the two RC sections delay the mean
+by some 750 ns. Both were found in review with a time-step model of the
+loop. The level-select threshold now moves in proportion to the filtered
+mean current, which settles without a limit cycle in that model.
+
+1.14 Overlapping commutations
+-----------------------------
+On the two-tone envelope the whole circuit stopped with "timestep too
+small" at 3.451 us. The saved waveforms showed pair A moving from (0,0) to
+(1,0) and pair B from (1,0) to (1,1) 3 ns later, while Q1's hard turn-on
+was still slewing CFP, and G2P coupled 0.6 V above VIN. L now moves a pair
+only at a clock edge that follows a clock period without an H edge, and H
+is held for one period after such a move.
+
+1.15 Precharge cut short
+------------------------
+At ss_cold the precharge stopped with CF at 64 % of VIN/2. The WAKE
+time-out ended the charge before DONE: RDY came 0.44 us after EN, and the
+time-out fired 0.78 to 1.0 us after WAKE began instead of 1.5 us (note
+2.8). The charge current is now about 250 mA (a 1200:1 mirror), so DONE
+comes within 0.42 us of PRE at every corner, and the bridge was retapped.
+
+1.16 Balance band against the wake-up band
+------------------------------------------
+With +-5 % swap thresholds and the controller's latency, CF passed 5 %
+in the first swaps of tracking, which the wake-up row counts. The swap
+thresholds are now +-2 % (released at +-1 %), B switches at +0.25 and
+-0.75 %, and CF is 56 nF.
+
+1.17 DONE and B chatter at the end of the charge
+------------------------------------------------
+At 250 mA the bridge reads CF plus about 30 mV across the pins and the
+ESR. When the current stops that drop goes, and B and DONE pulse once or
+twice within about 20 ns. The final CF is still within 1.1 %. This is not
+fixed.
+
 2. Simulation
 =============
 
@@ -150,3 +193,20 @@ named VSS in every cell and at the top.
 The bias start-up bench read a current through a zero-volt source that
 alternated by 4 % from step to step with trapezoidal integration. The
 bench uses Gear integration.
+
+2.8 Two edges for every clock edge
+----------------------------------
+The controller's input bridge had two thresholds (0.45 and 0.55 of the
+supply) and gave an unknown state between them. Every clock edge passing
+from 0 through x to 1 was two rising edges to the cosimulated controller,
+about 0.6 ns apart, so every counted time (the WAKE time-out, SHUTDOWN,
+the swap's pass-through level) was about half its design value in every
+whole-circuit run of the first cut. A controller-alone deck left WAKE
+805 ns after EN instead of 1565 ns. The bridge now has one threshold at
+half the supply, as a CMOS input has.
+
+2.9 Mismatch samples by default
+-------------------------------
+``signoff sim`` runs a bench's mismatch samples too unless it is given
+``--samples 0``, which quintupled the CPU time of a ``track`` run while
+designing.

@@ -85,13 +85,13 @@ def mean_current(time, current, start, stop):
 
 
 def drift_pct(time, current, start, stop):
-    """Change of the mean over [start, stop] against the window before it, in %."""
-    length = stop - start
-    now = mean_current(time, current, start, stop)
-    before = mean_current(time, current, start - length, start)
-    if now == 0:
+    """Change of the mean over the second half of [start, stop] against the first half, in %."""
+    middle = (start + stop) / 2
+    early = mean_current(time, current, start, middle)
+    late = mean_current(time, current, middle, stop)
+    if late == 0:
         raise WaveformError("mean current is zero")
-    return float(abs(now - before) / abs(now) * 100)
+    return float(abs(late - early) / abs(late) * 100)
 
 
 def share_error_pct(inductor_mean, load_mean):

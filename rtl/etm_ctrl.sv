@@ -92,6 +92,7 @@ module etm_ctrl #(
     // ------------------------------------------------------------------
     logic [7:0] count;
     logic       precharging;
+    logic       from_top;
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -99,6 +100,7 @@ module etm_ctrl #(
             count       <= '0;
             precharging <= 1'b0;
             awake       <= 1'b0;
+            from_top    <= 1'b0;
         end else begin
             case (state)
                 SLEEP: begin
@@ -134,8 +136,9 @@ module etm_ctrl #(
                 TRACK: begin
                     awake <= 1'b1;
                     if (!en_s) begin
-                        state <= SHUTDOWN;
-                        count <= '0;
+                        state    <= SHUTDOWN;
+                        count    <= '0;
+                        from_top <= sa & sb;
                     end
                 end
 
@@ -161,10 +164,17 @@ module etm_ctrl #(
     // Level select
     // ------------------------------------------------------------------
     // L moves a pair only at a clock edge, and only when H did not change
-    // in the period before it. For one period after an L move the decode
+    // in the period before it and no balance swap is under way or starts. For one period after an L move the decode
     // takes H as sampled at that edge. Two pairs therefore never move less
     // than one clock period apart, so their hard commutations never overlap.
     logic level, level_q, h_q;
+    logic middle_q;
+    logic phase_held;
+    logic swapping;
+    logic [3:0] swap_count;
+
+    wire swap_wanted = middle_q && !swapping &&
+                       ((!phase_held && bhi_s) || (phase_held && blo_s));
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -172,7 +182,7 @@ module etm_ctrl #(
             level_q <= 1'b0;
             h_q     <= 1'b0;
         end else begin
-            if (h == h_q) level <= l;
+            if (h == h_q && !swapping && !(swap_wanted && state == TRACK)) level <= l;
             level_q <= level;
             h_q     <= h;
         end
@@ -186,15 +196,8 @@ module etm_ctrl #(
     // The phase is taken from B when a dwell begins and held through it.
     // A swap passes through the pair's other level, so only one pair
     // changes at a time.
-    wire  middle = level ^ h_move;
-    logic middle_q;
-    logic phase_held;
-    logic swapping;
-    logic [3:0] swap_count;
-
-    wire phase = middle_q ? phase_held : b_s;
-    wire swap_wanted = middle_q && !swapping &&
-                       ((!phase_held && bhi_s) || (phase_held && blo_s));
+    wire middle = level ^ h_move;
+    wire phase  = middle_q ? phase_held : b_s;
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -260,9 +263,11 @@ module etm_ctrl #(
                 end
             end
 
+            // Leaving VIN, pair A opens one period ahead of pair B.
             SHUTDOWN: begin
                 biasen = 1'b1;
                 swen   = 1'b1;
+                sb     = from_top && count == '0;
             end
 
             default: ;

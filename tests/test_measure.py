@@ -121,9 +121,9 @@ def test_mean_current_and_drift():
     current = np.minimum(20e-3 + 10e-3 * time / 1e-6, 30e-3) + 18e-3 * np.sin(2 * np.pi * FREQ * time)
     assert track.mean_current(time, current, 2.0e-6, 2.8e-6) == pytest.approx(30e-3, rel=1e-3)
     assert track.drift_pct(time, current, 2.0e-6, 2.8e-6) == pytest.approx(0.0, abs=0.05)
-    # 0.6 to 1.2 us averages 28.67 mA, the 0.6 us before it 23 mA
-    early = track.drift_pct(time, current, 0.6e-6, 1.2e-6)
-    assert early == pytest.approx((28.667 - 23.0) / 28.667 * 100, rel=0.01)
+    # 0.6 to 1.0 us averages 28 mA, 1.0 to 1.4 us 30 mA
+    early = track.drift_pct(time, current, 0.6e-6, 1.4e-6)
+    assert early == pytest.approx((30.0 - 28.0) / 30.0 * 100, rel=0.01)
 
 
 @pytest.mark.parametrize("inductor, load, expected", [(28.5e-3, 30e-3, 5.0), (31.5e-3, 30e-3, -5.0)])

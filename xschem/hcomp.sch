@@ -282,13 +282,13 @@ C {lab_pin.sym} 2120 1250 0 1 {name=l177 sel=true lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1500 0 0 {name=MC1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l178 sel=true lab=tlh}
 C {lab_pin.sym} 20 1470 0 1 {name=l179 sel=true lab=c1}
-C {lab_pin.sym} 20 1530 0 1 {name=l180 sel=true lab=ct}
+C {lab_pin.sym} 20 1530 0 1 {name=l180 sel=true lab=cs1}
 C {lab_pin.sym} 20 1500 0 1 {name=l181 sel=true lab=VSS}
 T {pair} 30 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1500 0 0 {name=MC2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 1500 0 0 {name=l182 sel=true lab=VOUT}
 C {lab_pin.sym} 320 1470 0 1 {name=l183 sel=true lab=co1}
-C {lab_pin.sym} 320 1530 0 1 {name=l184 sel=true lab=ct}
+C {lab_pin.sym} 320 1530 0 1 {name=l184 sel=true lab=cs2}
 C {lab_pin.sym} 320 1500 0 1 {name=l185 sel=true lab=VSS}
 T {pair} 330 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1500 0 0 {name=MCT W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -336,13 +336,13 @@ T {hold low when disabled} 30 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1750 0 0 {name=MD1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 1750 0 0 {name=l214 sel=true lab=VOUT}
 C {lab_pin.sym} 320 1720 0 1 {name=l215 sel=true lab=d1}
-C {lab_pin.sym} 320 1780 0 1 {name=l216 sel=true lab=dt}
+C {lab_pin.sym} 320 1780 0 1 {name=l216 sel=true lab=ds1}
 C {lab_pin.sym} 320 1750 0 1 {name=l217 sel=true lab=VSS}
 T {pair} 330 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1750 0 0 {name=MD2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 580 1750 0 0 {name=l218 sel=true lab=tll}
 C {lab_pin.sym} 620 1720 0 1 {name=l219 sel=true lab=do1}
-C {lab_pin.sym} 620 1780 0 1 {name=l220 sel=true lab=dt}
+C {lab_pin.sym} 620 1780 0 1 {name=l220 sel=true lab=ds2}
 C {lab_pin.sym} 620 1750 0 1 {name=l221 sel=true lab=VSS}
 T {pair} 630 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1750 0 0 {name=MDT W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -474,13 +474,13 @@ T {2.5 pF} 930 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2750 0 0 {name=MC1B W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 2750 0 0 {name=l310 sel=true lab=tlh}
 C {lab_pin.sym} 20 2720 0 1 {name=l311 sel=true lab=c1}
-C {lab_pin.sym} 20 2780 0 1 {name=l312 sel=true lab=ctb}
+C {lab_pin.sym} 20 2780 0 1 {name=l312 sel=true lab=cs3}
 C {lab_pin.sym} 20 2750 0 1 {name=l313 sel=true lab=VSS}
 T {mean pair, 66 mV/mA} 30 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2750 0 0 {name=MC2B W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 2750 0 0 {name=l314 sel=true lab=imean}
 C {lab_pin.sym} 320 2720 0 1 {name=l315 sel=true lab=co1}
-C {lab_pin.sym} 320 2780 0 1 {name=l316 sel=true lab=ctb}
+C {lab_pin.sym} 320 2780 0 1 {name=l316 sel=true lab=cs4}
 C {lab_pin.sym} 320 2750 0 1 {name=l317 sel=true lab=VSS}
 T {mean pair, 66 mV/mA} 330 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2750 0 0 {name=MCTB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -492,13 +492,13 @@ T {tail 20 uA, equal weight} 630 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2750 0 0 {name=MD1B W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 880 2750 0 0 {name=l322 sel=true lab=imean}
 C {lab_pin.sym} 920 2720 0 1 {name=l323 sel=true lab=d1}
-C {lab_pin.sym} 920 2780 0 1 {name=l324 sel=true lab=dtb}
+C {lab_pin.sym} 920 2780 0 1 {name=l324 sel=true lab=ds3}
 C {lab_pin.sym} 920 2750 0 1 {name=l325 sel=true lab=VSS}
 T {mean pair, 66 mV/mA} 930 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2750 0 0 {name=MD2B W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1180 2750 0 0 {name=l326 sel=true lab=tll}
 C {lab_pin.sym} 1220 2720 0 1 {name=l327 sel=true lab=do1}
-C {lab_pin.sym} 1220 2780 0 1 {name=l328 sel=true lab=dtb}
+C {lab_pin.sym} 1220 2780 0 1 {name=l328 sel=true lab=ds4}
 C {lab_pin.sym} 1220 2750 0 1 {name=l329 sel=true lab=VSS}
 T {mean pair, 66 mV/mA} 1230 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 2750 0 0 {name=MDTB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -507,3 +507,44 @@ C {lab_pin.sym} 1520 2720 0 1 {name=l331 sel=true lab=dtb}
 C {lab_pin.sym} 1520 2780 0 1 {name=l332 sel=true lab=VSS}
 C {lab_pin.sym} 1520 2750 0 1 {name=l333 sel=true lab=VSS}
 T {tail 20 uA, equal weight} 1530 2790 0 0 0.2 0.2 {}
+T {source degeneration: both pairs linear over +-0.5 V, so the mean shifts the threshold by at most 0.5 V and never holds L} 0 2890 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 3000 0 0 {name=RDC1 L=47.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2970 0 0 {name=l334 sel=true lab=cs1}
+C {lab_pin.sym} 0 3030 0 0 {name=l335 sel=true lab=ct}
+C {lab_pin.sym} -20 3000 0 0 {name=l336 sel=true lab=VSS}
+T {50 k, 0.5 V at 10 uA} 30 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 3000 0 0 {name=RDC2 L=47.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 2970 0 0 {name=l337 sel=true lab=cs2}
+C {lab_pin.sym} 300 3030 0 0 {name=l338 sel=true lab=ct}
+C {lab_pin.sym} 280 3000 0 0 {name=l339 sel=true lab=VSS}
+T {50 k, 0.5 V at 10 uA} 330 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 3000 0 0 {name=RDC3 L=47.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2970 0 0 {name=l340 sel=true lab=cs3}
+C {lab_pin.sym} 600 3030 0 0 {name=l341 sel=true lab=ctb}
+C {lab_pin.sym} 580 3000 0 0 {name=l342 sel=true lab=VSS}
+T {50 k, 0.5 V at 10 uA} 630 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 3000 0 0 {name=RDC4 L=47.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 2970 0 0 {name=l343 sel=true lab=cs4}
+C {lab_pin.sym} 900 3030 0 0 {name=l344 sel=true lab=ctb}
+C {lab_pin.sym} 880 3000 0 0 {name=l345 sel=true lab=VSS}
+T {50 k, 0.5 V at 10 uA} 930 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 3000 0 0 {name=RDD1 L=47.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2970 0 0 {name=l346 sel=true lab=ds1}
+C {lab_pin.sym} 1200 3030 0 0 {name=l347 sel=true lab=dt}
+C {lab_pin.sym} 1180 3000 0 0 {name=l348 sel=true lab=VSS}
+T {50 k, 0.5 V at 10 uA} 1230 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 3000 0 0 {name=RDD2 L=47.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2970 0 0 {name=l349 sel=true lab=ds2}
+C {lab_pin.sym} 1500 3030 0 0 {name=l350 sel=true lab=dt}
+C {lab_pin.sym} 1480 3000 0 0 {name=l351 sel=true lab=VSS}
+T {50 k, 0.5 V at 10 uA} 1530 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 3000 0 0 {name=RDD3 L=47.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2970 0 0 {name=l352 sel=true lab=ds3}
+C {lab_pin.sym} 1800 3030 0 0 {name=l353 sel=true lab=dtb}
+C {lab_pin.sym} 1780 3000 0 0 {name=l354 sel=true lab=VSS}
+T {50 k, 0.5 V at 10 uA} 1830 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 3000 0 0 {name=RDD4 L=47.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 2970 0 0 {name=l355 sel=true lab=ds4}
+C {lab_pin.sym} 2100 3030 0 0 {name=l356 sel=true lab=dtb}
+C {lab_pin.sym} 2080 3000 0 0 {name=l357 sel=true lab=VSS}
+T {50 k, 0.5 V at 10 uA} 2130 3040 0 0 0.2 0.2 {}
