@@ -27,7 +27,9 @@ xbias VIN VSS VDD18 BIAS_H BIAS_HB RDY IBLA IBHC IBFC bias
 * ----------------------------------------------------------------------
 xla    VIN VSS VENV VOUT VOUT LAEN_H LAEN_HB IBLA GP GN la
 xsense VIN VSS GP GN ISNS isense
-xhcomp VIN VSS VDD18 LAEN_H LAEN_HB IBHC ISNS VOUT H L hcomp
+* hcomp is enabled with the bias, so its mean-current filter has settled at
+* VIN/2 by the end of WAKE, while the amplifier is still off.
+xhcomp VIN VSS VDD18 BIAS_H BIAS_HB IBHC ISNS VOUT H L hcomp
 
 * ----------------------------------------------------------------------
 * Flying-capacitor precharge and balance

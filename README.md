@@ -20,20 +20,25 @@ without overshoot or switch stress at wake-up.
 
 The buck is steered by the amplifier's own output current, which `isense` copies
 at 1/50 on the output gates. When that current leaves a window of +-4 mA, `hcomp`
-steps the switch node up or down one level, and the level-select comparator picks
-the pair of levels (0 and VIN/2, or VIN/2 and VIN) from VOUT against VIN/2. The
+steps the switch node up or down one level. The level-select comparator picks the
+pair of levels (0 and VIN/2, or VIN/2 and VIN) from VOUT against VIN/2, with its
+threshold moved down by about 69 mV for every mA that the amplifier sources on
+average (two RC sections of 250 ns each filter the sensed current). A mean
+sourcing current therefore brings in the upper pair earlier, and the switcher
+takes over the load's mean current instead of leaving it in the amplifier. The
 controller (`rtl/etm_ctrl.sv`, cosimulated by d_cosim in Icarus) holds the VIN/2
 dwell's charge or discharge phase and swaps it, one switch pair at a time, when the
-flying capacitor leaves VIN/2 by 5 %.
+flying capacitor leaves VIN/2 by 2 %.
 
 ## 2. Operation
 
-EN high opens the controller's clock gate and starts the bias. Once the bias gives
+EN high opens the controller's clock gate and starts the bias and `hcomp`, whose
+filter settles at VIN/2 while the amplifier is still off. Once the bias gives
 RDY, the controller asserts PRE: `fcpre` holds CFN at ground and charges CFP with a
-current-limited PMOS (about 150 mA), or discharges a capacitor that starts above
-VIN/2 + 5 %, and its own comparators end the charge. DONE lets the controller
-enable the amplifier, and the first rise of H starts the switcher. EN low passes
-through SHUTDOWN (LX held at ground for 2 us) into SLEEP, where the clock stops.
+current-limited PMOS (about 250 mA), or discharges a capacitor that starts above
+VIN/2, and its own comparators end the charge. DONE lets the controller enable the
+amplifier, and the first rise of H starts the switcher. EN low passes through
+SHUTDOWN (LX held at ground for 2 us) into SLEEP, where the clock stops.
 
 The controller's states are listed in the following table.
 
@@ -46,22 +51,26 @@ The controller's states are listed in the following table.
 | SHUTDOWN | 1      | 0            | 0    | 1    | 100 clock cycles, SA = SB = 0               |
 
 EN, RDY, DONE, H, B, BHI and BLO pass two flip-flops before they change the state
-or the held phase. In TRACK the switch state follows the raw H and L without clock
-latency, as the next table shows for positive inductor current.
+or the held phase. In TRACK the switch state follows the raw H without clock
+latency, as the next table shows for positive inductor current. L is taken into
+the level at a clock edge, and only when H has not changed in the clock period
+before it and no balance swap is under way. For one period after a level move H is
+taken as sampled at that edge, so the two switch pairs never move within one clock
+period of each other and two hard commutations never overlap.
 
-| L | H | (SA, SB)                 | LX    | CF                                   |
-|---|---|--------------------------|-------|--------------------------------------|
-| 0 | 0 | (0, 0)                   | 0     | out of the path                      |
-| 0 | 1 | (1, 0) or (0, 1), held   | VIN/2 | (1, 0) charges, (0, 1) discharges    |
-| 1 | 0 | (1, 0) or (0, 1), held   | VIN/2 | (1, 0) charges, (0, 1) discharges    |
-| 1 | 1 | (1, 1)                   | VIN   | out of the path                      |
+| Level | H | (SA, SB)                 | LX    | CF                                   |
+|-------|---|--------------------------|-------|--------------------------------------|
+| 0     | 0 | (0, 0)                   | 0     | out of the path                      |
+| 0     | 1 | (1, 0) or (0, 1), held   | VIN/2 | (1, 0) charges, (0, 1) discharges    |
+| 1     | 0 | (1, 0) or (0, 1), held   | VIN/2 | (1, 0) charges, (0, 1) discharges    |
+| 1     | 1 | (1, 1)                   | VIN   | out of the path                      |
 
 The phase of a VIN/2 dwell is taken from B (CF above VIN/2) when the dwell begins.
-When BHI or BLO shows that CF has moved 5 % from VIN/2 in the direction that the
-held phase drives it, the
-controller passes for two clock cycles through the pair's other level (0 when L is
-low, VIN when L is high) and then takes the other phase, so only one switch pair
-changes at a time.
+When BHI or BLO shows that CF has moved 2 % from VIN/2 in the direction that the
+held phase drives it, the controller passes for two clock cycles through the
+pair's other level (0 when the level is low, VIN when it is high) and then takes
+the other phase, so only one switch pair changes at a time. SHUTDOWN entered from
+VIN opens pair A one clock period ahead of pair B.
 
 ## 3. Results
 
