@@ -1,20 +1,26 @@
 # ======================================================================
-# Makefile    netlists, controller image, simulation and checks
+# Makefile    netlists, layouts, controller image, simulation and checks
 # ======================================================================
 
 CELLS      := lshift gdrv pstage fcpre la isense hcomp bias
+DRAWN      := pstage gdrv
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD      := build
 NETLISTS   := $(CELLS:%=$(BUILD)/spice/%.spice)
 CONTROLLER := $(BUILD)/rtl/etm_ctrl.vvp
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%_merged.spice)
+PICTURES   := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlists rtl sim check test clean
+.PHONY: all netlists layout pictures rtl sim check test clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 rtl: $(CONTROLLER)
 
@@ -28,6 +34,29 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<)
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------
+# Drawn cells from Magic
+# ----------------------------------------------------------------------
+# Each script draws its cell with the kit's generators and writes the
+# .mag files and the GDS. The merged netlist is Magic's C-only
+# extraction with parallel fingers joined, which the whole-circuit
+# benches simulate in place of one device a finger.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	LAYOUT_DIR=$(abspath $(@D)) $(MAGIC) $< > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
+
+$(BUILD)/layout/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/spice/%.spice layout/merge.tcl
+	CELL=$* PORTS="$$(sed -n 's/^\.subckt $* //p' $(BUILD)/spice/$*.spice)" LAYOUT_DIR=$(abspath $(@D)) \
+	  $(MAGIC) layout/merge.tcl > $(@D)/$*_merged.log 2>&1 || { tail -20 $(@D)/$*_merged.log; exit 1; }
+	@grep -q '^\.subckt $* [A-Z]' $@ || { echo "$@: no ports"; rm -f $@; exit 1; }
+
+# Pictures of the drawn cells are committed; KLayout makes them again.
+pictures: $(PICTURES)
+
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
 # ----------------------------------------------------------------------
 # Controller for d_cosim

@@ -31,7 +31,7 @@ C {lab_pin.sym} 420 -280 0 1 {name=l17 lab=CFP}
 C {lab_pin.sym} 420 -250 0 1 {name=l18 lab=CFP}
 T {Q2 PMOS, 1.2 ohm at LX = VIN.
 Well at CFP, never at LX.} 340 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -250 0 0 {name=Q2N W=800 L=0.5 nf=80 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -250 0 0 {name=Q2N W=600 L=0.5 nf=60 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 -280 0 1 {name=l19 lab=CFP}
 C {lab_pin.sym} 780 -250 0 0 {name=l20 lab=G2N}
 C {lab_pin.sym} 820 -220 0 1 {name=l21 lab=LX}
@@ -61,28 +61,3 @@ C {lab_pin.sym} 1200 -280 0 1 {name=l33 lab=DAMP}
 C {lab_pin.sym} 1200 -220 0 1 {name=l34 lab=VSS}
 T {1.6 ohm, sqrt(0.5 nH / 200 pF).
 Damps the package ringing.} 1140 -205 0 0 0.2 0.2 {}
-T {---- wire loads ----} 1100 -40 0 0 0.3 0.3 {}
-C {capa.sym} 1150 50 0 0 {name=CW1 m=1 value=300f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1150 20 0 1 {name=l36 lab=LX}
-C {lab_pin.sym} 1150 80 0 1 {name=l37 lab=VSS}
-C {capa.sym} 1250 50 0 0 {name=CW2 m=1 value=300f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1250 20 0 1 {name=l38 lab=CFP}
-C {lab_pin.sym} 1250 80 0 1 {name=l39 lab=VSS}
-C {capa.sym} 1350 50 0 0 {name=CW3 m=1 value=300f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1350 20 0 1 {name=l40 lab=CFN}
-C {lab_pin.sym} 1350 80 0 1 {name=l41 lab=VSS}
-C {capa.sym} 1450 50 0 0 {name=CW4 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1450 20 0 1 {name=l42 lab=G1}
-C {lab_pin.sym} 1450 80 0 1 {name=l43 lab=VSS}
-C {capa.sym} 1550 50 0 0 {name=CW5 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1550 20 0 1 {name=l44 lab=G2P}
-C {lab_pin.sym} 1550 80 0 1 {name=l45 lab=VSS}
-C {capa.sym} 1650 50 0 0 {name=CW6 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1650 20 0 1 {name=l46 lab=G2N}
-C {lab_pin.sym} 1650 80 0 1 {name=l47 lab=VSS}
-C {capa.sym} 1750 50 0 0 {name=CW7 m=1 value=100f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1750 20 0 1 {name=l48 lab=G3}
-C {lab_pin.sym} 1750 80 0 1 {name=l49 lab=VSS}
-C {capa.sym} 1850 50 0 0 {name=CW8 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1850 20 0 1 {name=l50 lab=G4}
-C {lab_pin.sym} 1850 80 0 1 {name=l51 lab=VSS}
