@@ -12,6 +12,11 @@ set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"
 file mkdir $out
 cd $out
 
+# A cell left by an earlier run would be read by load and drawn over
+foreach cell {pstage sw_q1 sw_q2p sw_q2n sw_q3 sw_q4 decap damp} {
+    file delete -force $cell.mag
+}
+
 # ----------------------------------------------------------------------
 # Geometry helpers (um, on the 5 nm grid)
 # ----------------------------------------------------------------------
@@ -89,6 +94,7 @@ set b [box values]
 set cellbox(decap) [list [expr {[lindex $b 0] / 200.0}] [expr {[lindex $b 1] / 200.0}] \
                          [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
 save decap
+
 
 load damp
 box values 0 0 0 0

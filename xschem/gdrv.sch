@@ -241,7 +241,7 @@ C {lab_pin.sym} 2220 560 0 1 {name=l151 lab=VSS}
 T {fast pull-down turns the
 low side off} 2140 605 0 0 0.2 0.2 {}
 T {---- off sensing ----} 80 880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1000 0 0 {name=MPSL W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1000 0 0 {name=MPSL W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 120 1030 0 1 {name=l152 lab=LOOFF}
 C {lab_pin.sym} 80 1000 0 0 {name=l153 lab=GL}
 C {lab_pin.sym} 120 970 0 1 {name=l154 lab=VIN}
@@ -261,19 +261,19 @@ C {lab_pin.sym} 420 970 0 1 {name=l162 lab=VIN}
 C {lab_pin.sym} 420 1000 0 1 {name=l163 lab=VIN}
 T {trips high, so GHP
 must be near VIN} 340 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1160 0 0 {name=MNSH W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1160 0 0 {name=MNSH W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1130 0 1 {name=l164 lab=PHON}
 C {lab_pin.sym} 380 1160 0 0 {name=l165 lab=GHP}
 C {lab_pin.sym} 420 1190 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} 420 1160 0 1 {name=l167 lab=VSS}
 T {weak pull-down} 340 1205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1000 0 0 {name=MPNR1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1000 0 0 {name=MPNR1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 1030 0 1 {name=l168 lab=NR_S}
 C {lab_pin.sym} 680 1000 0 0 {name=l169 lab=PHON}
 C {lab_pin.sym} 720 970 0 1 {name=l170 lab=VIN}
 C {lab_pin.sym} 720 1000 0 1 {name=l171 lab=VIN}
 T {HIOFF = GHP high and GHN low} 640 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 850 1000 0 0 {name=MPNR2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 850 1000 0 0 {name=MPNR2 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 870 1030 0 1 {name=l172 lab=HIOFF}
 C {lab_pin.sym} 830 1000 0 0 {name=l173 lab=GHN}
 C {lab_pin.sym} 870 970 0 1 {name=l174 lab=NR_S}
@@ -298,13 +298,13 @@ C {lab_pin.sym} 1280 1000 0 0 {name=l185 lab=LOOFF}
 C {lab_pin.sym} 1320 970 0 1 {name=l186 lab=VIN}
 C {lab_pin.sym} 1320 1000 0 1 {name=l187 lab=VIN}
 T {fast reset} 1240 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1160 0 0 {name=MND11 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1160 0 0 {name=MND11 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1320 1130 0 1 {name=l188 lab=LOOFF1}
 C {lab_pin.sym} 1280 1160 0 0 {name=l189 lab=LOOFF}
 C {lab_pin.sym} 1320 1190 0 1 {name=l190 lab=VSS}
 C {lab_pin.sym} 1320 1160 0 1 {name=l191 lab=VSS}
 T {weak pull-down} 1240 1205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1000 0 0 {name=MPD12 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1000 0 0 {name=MPD12 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1030 0 1 {name=l192 lab=LOOFFD}
 C {lab_pin.sym} 1580 1000 0 0 {name=l193 lab=LOOFF1}
 C {lab_pin.sym} 1620 970 0 1 {name=l194 lab=VIN}
@@ -323,43 +323,21 @@ C {lab_pin.sym} 1880 1000 0 0 {name=l201 lab=HIOFF}
 C {lab_pin.sym} 1920 970 0 1 {name=l202 lab=VIN}
 C {lab_pin.sym} 1920 1000 0 1 {name=l203 lab=VIN}
 T {fast reset} 1840 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 1160 0 0 {name=MND21 W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 1160 0 0 {name=MND21 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1920 1130 0 1 {name=l204 lab=HIOFF1}
 C {lab_pin.sym} 1880 1160 0 0 {name=l205 lab=HIOFF}
 C {lab_pin.sym} 1920 1190 0 1 {name=l206 lab=VSS}
 C {lab_pin.sym} 1920 1160 0 1 {name=l207 lab=VSS}
 T {weak pull-down} 1840 1205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1000 0 0 {name=MPD22 W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1000 0 0 {name=MPD22 W=3 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 1030 0 1 {name=l208 lab=HIOFFD}
 C {lab_pin.sym} 2180 1000 0 0 {name=l209 lab=HIOFF1}
 C {lab_pin.sym} 2220 970 0 1 {name=l210 lab=VIN}
 C {lab_pin.sym} 2220 1000 0 1 {name=l211 lab=VIN}
-T {sets 2.5 ns dead time} 2140 1045 0 0 0.2 0.2 {}
+T {sets the high-side dead time} 2140 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 1160 0 0 {name=MND22 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 1130 0 1 {name=l212 lab=HIOFFD}
 C {lab_pin.sym} 2180 1160 0 0 {name=l213 lab=HIOFF1}
 C {lab_pin.sym} 2220 1190 0 1 {name=l214 lab=VSS}
 C {lab_pin.sym} 2220 1160 0 1 {name=l215 lab=VSS}
 T {fast reset} 2140 1205 0 0 0.2 0.2 {}
-T {---- wire loads ----} 80 1380 0 0 0.3 0.3 {}
-C {capa.sym} 120 1480 0 0 {name=CW1 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 120 1450 0 1 {name=l216 lab=GHP}
-C {lab_pin.sym} 120 1510 0 1 {name=l217 lab=VSS}
-C {capa.sym} 220 1480 0 0 {name=CW2 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 220 1450 0 1 {name=l218 lab=GHN}
-C {lab_pin.sym} 220 1510 0 1 {name=l219 lab=VSS}
-C {capa.sym} 320 1480 0 0 {name=CW3 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 1450 0 1 {name=l220 lab=GL}
-C {lab_pin.sym} 320 1510 0 1 {name=l221 lab=VSS}
-C {capa.sym} 420 1480 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 420 1450 0 1 {name=l222 lab=NHS}
-C {lab_pin.sym} 420 1510 0 1 {name=l223 lab=VSS}
-C {capa.sym} 520 1480 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 520 1450 0 1 {name=l224 lab=NLS}
-C {lab_pin.sym} 520 1510 0 1 {name=l225 lab=VSS}
-C {capa.sym} 620 1480 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 620 1450 0 1 {name=l226 lab=LOOFF}
-C {lab_pin.sym} 620 1510 0 1 {name=l227 lab=VSS}
-C {capa.sym} 720 1480 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 1450 0 1 {name=l228 lab=HIOFF}
-C {lab_pin.sym} 720 1510 0 1 {name=l229 lab=VSS}
