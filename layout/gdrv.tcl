@@ -104,7 +104,7 @@ proc layerboxes {cell layer} {
     return $found
 }
 
-# One cell a device from the kit's generator, gate contacts below the
+# One cell for each device from the kit's generator, gate contacts below the
 # fingers and metal on the lower side of its guard ring
 proc device {name kind w l nf} {
     set cell [string tolower $name]

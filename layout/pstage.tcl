@@ -36,7 +36,7 @@ proc ring {layer x0 y0 x1 y1 w} {
     rect $layer [expr {$x1 - $w}] $y0 $x1 $y1
 }
 
-# Tap ring: diffusion of width 0.41 with a contact strip in its middle
+# Tap ring, diffusion 0.41 um wide with its contact strip in the middle
 proc tapring {diff cont x0 y0 x1 y1} {
     ring $diff $x0 $y0 $x1 $y1 0.41
     ring $cont [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] \
@@ -56,6 +56,13 @@ set PITCH  0.79
 set GTP(n) 0.275
 set GTP(p) 0.32
 
+# Bounding box of the edit cell, in um, saved with the cell
+proc measure {cell} {
+    select top cell
+    set ::cellbox($cell) [lmap v [box values] {expr {$v / 200.0}}]
+    save $cell
+}
+
 proc device {cell kind nf rows tie} {
     global W
     load $cell
@@ -65,14 +72,10 @@ proc device {cell kind nf rows tie} {
     dict set p viagt [expr {$tie eq "top" ? 100 : 0}]
     dict set p viagb [expr {$tie eq "bottom" ? 100 : 0}]
     sky130::sky130_fd_pr__${kind}fet_g5v0d10v5_draw $p
-    select top cell
-    set b [box values]
     set f [property FIXED_BBOX]
-    set ::cellbox($cell) [list [expr {[lindex $b 0] / 200.0}] [expr {[lindex $b 1] / 200.0}] \
-                               [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
     set ::ringy($cell) [list [expr {[lindex $f 1] / 200.0}] [expr {[lindex $f 3] / 200.0}]]
     set ::info($cell) [list $kind $nf $rows $tie]
-    save $cell
+    measure $cell
 }
 
 device sw_q1  p 100 2 top
@@ -89,22 +92,13 @@ box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
     [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
     {w 30 l 30 nx 11 ny 10 bconnect 0 tconnect 0}]
-select top cell
-set b [box values]
-set cellbox(decap) [list [expr {[lindex $b 0] / 200.0}] [expr {[lindex $b 1] / 200.0}] \
-                         [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
-save decap
-
+measure decap
 
 load damp
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_generic_po_draw [dict merge \
     [sky130::sky130_fd_pr__res_generic_po_defaults] {w 60 l 2 guard 0}]
-select top cell
-set b [box values]
-set cellbox(damp) [list [expr {[lindex $b 0] / 200.0}] [expr {[lindex $b 1] / 200.0}] \
-                        [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
-save damp
+measure damp
 
 # ----------------------------------------------------------------------
 # Top cell
@@ -226,7 +220,6 @@ proc rowspan {cell y} {
 }
 
 proc height {cell} { lassign $::cellbox($cell) x0 y0 x1 y1; expr {$y1 - $y0} }
-proc width  {cell} { lassign $::cellbox($cell) x0 y0 x1 y1; expr {$x1 - $x0} }
 proc left   {cell} { lindex $::cellbox($cell) 0 }
 proc bottom {cell} { lindex $::cellbox($cell) 1 }
 
@@ -234,12 +227,18 @@ proc bottom {cell} { lindex $::cellbox($cell) 1 }
 # Floorplan
 # ----------------------------------------------------------------------
 # Four bands from VIN at the top to VSS at the bottom, with a met3
-# spine between bands: VIN, CFP, LX, CFN, VSS. Each band lists
-# (cell, bbox left x) and shares one bbox centre line.
+# spine between bands: VIN, CFP, LX, CFN, VSS. Each band lists its cells
+# from left to right on one centre line. A Q2N cell is set 9 um further
+# out than the others, which keeps Q2P's n-well clear of the deep n-well.
+#
+# Metal follows the kit's current densities at 90 C (met1 and met2
+# 2.8 mA/um average and 6.1 mA/um rms, met3 and met4 6.8 and 14.9) for
+# 60 mA continuous and 150 mA peak: 12 um spines, teeth of about 9 um,
+# 15 um met4 columns. A met2 half row only carries the current of the
+# fingers between two teeth.
 set GAPX   3.0
 set GAPY   14.0
 set DNW    2.0
-set BLOCK  4.6
 
 set bands {
     {sw_q1 sw_q1 sw_q1}
