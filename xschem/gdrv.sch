@@ -334,7 +334,7 @@ C {lab_pin.sym} 2220 1030 0 1 {name=l208 lab=HIOFFD}
 C {lab_pin.sym} 2180 1000 0 0 {name=l209 lab=HIOFF1}
 C {lab_pin.sym} 2220 970 0 1 {name=l210 lab=VIN}
 C {lab_pin.sym} 2220 1000 0 1 {name=l211 lab=VIN}
-T {sets the high-side dead time} 2140 1045 0 0 0.2 0.2 {}
+T {sets the dead time before GL rises} 2140 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 1160 0 0 {name=MND22 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 1130 0 1 {name=l212 lab=HIOFFD}
 C {lab_pin.sym} 2180 1160 0 0 {name=l213 lab=HIOFF1}
