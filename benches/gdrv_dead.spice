@@ -8,7 +8,7 @@ gdrv dead time of both drivers on the power stage
 * the 5 V devices. The dead time is the interval in which neither
 * switch of a pair is on.
 
-.include $ROOT/build/spice/pstage.spice
+.include $ROOT/build/layout/pstage_merged.spice
 
 * ------------------------------------------------------------------
 * Supplies and inputs

@@ -62,7 +62,7 @@ set devices {
     {MNNR2   n HIOFF   GHN     VSS         2 0.5  1}
     {MPD21   p HIOFF1  HIOFF   VIN         2 0.5  1}
     {MND21   n HIOFF1  HIOFF   VSS         2 1    1}
-    {MPD22   p HIOFFD  HIOFF1  VIN         3 1    1}
+    {MPD22   p HIOFFD  HIOFF1  VIN         3 0.5    1}
     {MND22   n HIOFFD  HIOFF1  VSS         2 0.5  1}
     {MPINV   p INB     IN      VIN         2 0.5  1}
     {MNINV   n INB     IN      VSS         1 0.5  1}

@@ -329,7 +329,7 @@ C {lab_pin.sym} 1880 1160 0 0 {name=l205 lab=HIOFF}
 C {lab_pin.sym} 1920 1190 0 1 {name=l206 lab=VSS}
 C {lab_pin.sym} 1920 1160 0 1 {name=l207 lab=VSS}
 T {weak pull-down} 1840 1205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1000 0 0 {name=MPD22 W=3 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1000 0 0 {name=MPD22 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 1030 0 1 {name=l208 lab=HIOFFD}
 C {lab_pin.sym} 2180 1000 0 0 {name=l209 lab=HIOFF1}
 C {lab_pin.sym} 2220 970 0 1 {name=l210 lab=VIN}
