@@ -41,7 +41,7 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 # Each script draws its cell with the kit's generators and writes the
 # .mag files and the GDS. The merged netlist is Magic's C-only
 # extraction with parallel fingers joined, which the whole-circuit
-# benches simulate in place of one device a finger.
+# benches simulate in place of one device for each finger.
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	LAYOUT_DIR=$(abspath $(@D)) $(MAGIC) $< > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
