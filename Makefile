@@ -14,7 +14,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magi
 LAYOUTS    := $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%_merged.spice)
 PICTURES   := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlists layout pictures rtl sim check test clean
+.PHONY: all netlists layout pictures rtl sim check test results crossed clean
 
 all: netlists layout rtl
 
@@ -79,12 +79,41 @@ sim: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The CPU time of every signoff run, ngspice included, is summed against
+# the 150 core-minute budget.
 check: all test
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@status=0; : > $(BUILD)/signoff_cpu.txt; \
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -a -o $(BUILD)/signoff_cpu.txt -f "$$config %U %S %e" signoff run $$config || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
+	echo "---- sign-off CPU time ----"; \
+	awk '{ cpu += $$2 + $$3; wall += $$4; printf "%-28s %8.1f core-min %6.1f min\n", $$1, ($$2 + $$3) / 60, $$4 / 60 } \
+	     END { printf "%-28s %8.1f core-min %6.1f min (budget 150 core-min)\n", "total", cpu / 60, wall / 60 }' \
+	  $(BUILD)/signoff_cpu.txt; \
 	exit $$status
+
+# ----------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------
+# Each block's shortest bench once at the crossings of process,
+# temperature, supply and passives. doc/crossed.rst is written from the
+# runs' output, failures included.
+CROSSED_CONFIG  := signoff/crossed/ermtrack_crossed.toml
+CROSSED_CORNERS := ss_hot ff_cold_low ss_passives_low ff_passives_high
+CROSSED_BENCHES := bias_start la_loop
+
+crossed: all
+	@mkdir -p $(BUILD)/crossed
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  echo "== $$bench $$corner"; \
+	  signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 2>&1 | grep -v '^Not a sign-off'; \
+	done; done > $(BUILD)/crossed/runs.txt
+	$(PYTHON) -m measure.crossed $(BUILD)/crossed/runs.txt doc/crossed.rst
+
+# README results table from the last whole run of signoff/ermtrack.toml
+results:
+	$(PYTHON) -m measure.results_table $(BUILD)/signoff/ermtrack --run "$(RUN)"
 
 clean:
 	rm -rf $(BUILD)
