@@ -6,12 +6,15 @@
 ermtrack design notes
 =======================
 
-Each note gives a failure met while the first cut was built, its cause and
-the fix. The figures in section 1 come from block test decks on the
-schematic at tt (unless a corner is given), which were run while the cells
-were designed and are not kept in the repository. The figures in section 2
-come from the whole-modulator benches in ``benches/`` at tt, run with
-``signoff sim``.
+Each note gives a failure met while the modulator was built, its cause
+and the fix. The figures of notes 1.1 to 1.12 come from block test decks
+on the schematic at tt (unless a corner is given), which were run while
+the cells were designed and are not kept in the repository. Notes 1.13
+and 1.14 and section 2 take their figures from the whole-modulator
+benches in ``benches/`` at tt, run with ``signoff sim`` on the schematic,
+and from the time-step model of the loop used in review (design review,
+section 3). Notes 1.15 to 1.17 come from the ``precharge`` and ``wake``
+benches on the schematic.
 
 1. Circuits
 ===========
@@ -210,3 +213,51 @@ half the supply, as a CMOS input has.
 ``signoff sim`` runs a bench's mismatch samples too unless it is given
 ``--samples 0``, which quintupled the CPU time of a ``track`` run while
 designing.
+
+3. Layout
+=========
+
+The figures of this section come from the drawn cells' own sign-off
+configurations (``signoff/pstage.toml``, ``signoff/gdrv.toml``) and from
+``track`` at tt with the extracted stage.
+
+3.1 Stale cells in Magic
+------------------------
+``load`` read a ``.mag`` left by an earlier run and the generator drew
+over it, which shorted VIN to VSS in the driver's LVS. Each script now
+deletes its own cells before drawing.
+
+3.2 MIM top plane shorted
+-------------------------
+A solid met4 plane over the decoupling array touched the bottom-plate
+contacts, which are on met4 too, so DAMP was shorted to VIN and LVS lost
+the capacitor. The met4 columns now clear those contacts and are joined by
+a bar above the array.
+
+3.3 Latch-up spacing
+--------------------
+The middle row of a three-row switch cell sat about 17 um from a tap
+(LU.2.1 and LU.3). Every switch cell now has at most two rows, which made
+Q2N W = 600 um, nf = 60, m = 4 in place of W = 800 um, nf = 80, m = 3.
+
+3.4 Coupling lost in hierarchical extraction
+--------------------------------------------
+The merged extraction dropped the coupling capacitors from LX and CFN.
+``layout/merge.tcl`` flattens the cell before it extracts.
+
+3.5 Dead time with drawn wiring
+-------------------------------
+The sensing nets of ``gdrv`` carry 20 to 65 fF once drawn, against the
+5 fF estimated, and the dead time reached 3.9 to 6.2 ns at tt. A device
+order that keeps those nets short and stronger sensing and delay devices
+give 2.13 to 3.66 ns over the corners on the extracted driver. The dead
+time counts a switch as on while its gate is more than 1 V from its off
+rail. The schematic alone now gives 1.27 ns at tt, because its sizes suit
+the drawn wiring.
+
+3.6 Flat extraction too slow
+----------------------------
+Magic's flat extraction of ``pstage`` holds 2,151 devices, one for each
+finger, and the whole-circuit ``track`` run did not finish in 20 minutes
+with it. The merged C-only extraction (116 devices, all of Magic's
+capacitance) is named as the cell's ``extracted`` netlist.

@@ -118,3 +118,271 @@ the cover waits for.
      - ``fcpre`` gives BHI and BLO. The controller holds the dwell's
        phase in a register and times the pass-through level by count.
      - ``fc_balance_dc``. Later: the controller bench.
+
+2. Review of the first cut
+==========================
+
+The first cut was read again from its netlists and benches, and ``track``
+was run again at tt on the landed netlists with the inductor current, LX,
+CF, the gates and the controller's outputs saved. Its figures were
+reproduced exactly. The table gives each finding, its severity, the fix
+and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR-1
+     - The inductor's mean current ramps from 6.1 to 24.5 mA over 1.6 to
+       4.8 us while the load draws 30.0 mA, so the track window is taken
+       in a transient, and a 10 us run still leaves 3.4 mA of DC in the
+       amplifier. Below VIN/2 the lower pair gives only 3 mA/us at 1.5 V.
+     - high
+     - The level-select threshold moves with the amplifier's mean current
+       (section 3): ``hcomp`` low-passes the sensed current and a second
+       input pair in each level-select comparator shifts VOUT's threshold
+       by about 66 mV per mA. The first two forms of the change were
+       rejected by review (section 3).
+     - ``track`` and ``track_twotone``: rows ``il_error`` (at most 5 %)
+       and ``il_drift`` (at most 2 %) at every corner.
+   * - FR-2
+     - VOUT overshoots 16 % at 1.5 V and 25 % at 0.6 V when the amplifier
+       is enabled.
+     - high
+     - FR2_FIX
+     - ``wake``: row ``wake_overshoot`` (at most 5 %) at every corner and
+       level.
+   * - FR-3
+     - On the two-tone envelope at tt the whole circuit stops with
+       "timestep too small" at 3.451 us. The saved waveforms show pair A
+       moving (0,0) to (1,0) and pair B moving (1,0) to (1,1) 3 ns later,
+       so two hard commutations overlap. G2P is coupled 0.6 V above VIN.
+     - high
+     - The controller takes L into the level only at a clock edge after a
+       period without an H edge, holds H for one period after a level
+       move, and holds the level through balance swaps. The controller's
+       input bridge has one threshold, so a clock edge is one edge to the
+       cosimulated controller (design note 2.8).
+     - ``track_twotone``: rows ``twotone_tracking`` (at most 40 mV) and
+       ``twotone_complete`` (the run reaches its end) at every corner.
+   * - FR-4
+     - The precharge ends at 64 % of VIN/2 at ss_cold.
+     - high
+     - The precharge current is about 250 mA, so DONE comes within
+       0.42 us of PRE at every corner, before the WAKE time-out. The
+       early time-out itself came from the double clock edges of note
+       2.8.
+     - ``precharge``: rows ``precharge_error`` (at most 2 %) and ``precharge_done`` (at most 0.8 us) at every corner; the planted fault
+       in ``fcpre``.
+   * - FR-5
+     - The balance swaps at +-5 % while wake-up needs CF within 5 %, so
+       ``wakeup_mismatch`` and ``wakeup_charged`` fail on swaps.
+     - medium
+     - The swap thresholds are +-2 % (released at +-1 %), B switches at
+       +0.25 and -0.75 %, and CF is 56 nF. The largest CF for the
+       wake-up row is estimated at about 105 nF and the smallest for
+       ``fc_balance_dc`` at about 19 to 37 nF, both at ss_cold (section
+       4 of the README).
+     - ``wakeup``, ``wakeup_mismatch``, ``wakeup_charged``,
+       ``fc_balance_dc``.
+   * - FR-6
+     - ``quiescent_mismatch`` reads 6.75 mA; the class-AB loop devices of
+       L = 0.5 um do not match.
+     - high
+     - FR6_FIX
+     - ``quiescent_mismatch``; ``make la_mismatch`` (recorded in
+       ``doc/la_mismatch.rst``).
+   * - FR-7
+     - ``sleep`` holds EN low from power-on, so the states left by a
+       burst are never seen.
+     - medium
+     - ``sleep`` measures from power-on and again in SLEEP after a burst
+       of wake, tracking and SHUTDOWN, and prints the worse of the two.
+     - ``power_down`` at every corner.
+   * - FR-8
+     - ``la_loop`` leaves out the VOUT pin and the inductor and holds ISNS
+       with an ideal source; ``bias_start`` loads the bias with diodes.
+     - medium
+     - FR8_FIX
+     - ``la_phase_margin``, ``la_gain_margin``, ``bias_startup``,
+       ``bias_startup_ramp``.
+   * - FR-9
+     - ``measure/results_table.py`` judges each row against its limit
+       itself.
+     - low
+     - It takes each row's status from the sign-off's ``report.json``
+       and only formats the figures.
+     - ``tests/test_results_table.py``, with a missing and a garbled
+       report.
+   * - FR-10
+     - The whole sign-off took 96 core-minutes, ``track`` 6.2 minutes a
+       run, before the extracted stage, the model and the flow.
+     - medium
+     - FR10_FIX
+     - ``.ci/run`` prints the CPU time of every sign-off run and the
+       total against 150 core-minutes.
+   * - FR-11
+     - The amplifier slews 29.5 V/us down at tt and 19.1 V/us at ss_cold
+       against the sine's 28.3 V/us.
+     - high
+     - FR11_FIX
+     - ``la_slew``: rows ``la_slew_rise`` and ``la_slew_fall`` (at least
+       37 V/us) at every corner.
+   * - FR-12
+     - One window's efficiency swings from 64.9 to 70.2 % with the energy
+       stored in CF.
+     - medium
+     - Every efficiency figure takes off the change of the energy stored
+       in CF, the inductor and the load capacitor over its window. The
+       bench writes their values as constant columns.
+     - ``tests/test_measure.py`` (stored energy known in both directions).
+
+3. Review of the control change
+===============================
+
+The change of FR-1 was reviewed twice before it was built, each time by a
+reviewer who had no part in it and who worked concrete cases through it
+with block decks of ``hcomp``, Icarus runs of the controller and a
+time-step model of the switching loop (ideal amplifier, exact VOUT, 4 ohm
+in series, 25 ns loop delay, CF held at VIN/2). Its figures come from that
+model, not from transistors.
+
+The first form allowed VIN in the lower pair and 0 in the upper pair while
+the amplifier's instantaneous current stayed beyond about +-12 mA. The
+second form forced the pair from comparators on the amplifier's filtered
+mean current (+-1 mA). Both were rejected. The form that was built, a
+proportional shift of the level-select threshold by the filtered mean, was
+suggested by the second review. It was then worked through the same loop
+model (figures below) and not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - CR-1
+     - First form. HO can act only while L is low, so it stops once the
+       mean is 6.2 mA (tt), 9.2 mA (ss_cold) or 3.3 mA (ff_hot) short of
+       the load. The model reads 20.9, 20.2 and 21.5 mA at 1 us against
+       28.5 mA needed.
+     - high
+     - First form dropped.
+     - The model; ``il_error`` rows.
+   * - CR-2
+     - ``il_drift`` alone passes a mean that creeps 0.4 mA/us while it is
+       13 to 20 % low.
+     - medium
+     - ``track`` also prints ``il_error_pct``, the inductor's mean against
+       the load's over a window that starts 1 us after the envelope, held
+       to 5 % by its own row.
+     - ``il_error`` rows.
+   * - CR-3
+     - First form. A balance swap that starts during an HO excursion
+       moves (1,1) to (0,0), both pairs at once.
+     - medium
+     - First form dropped. The built form changes no swap rule.
+     - Later: the controller bench.
+   * - CR-4
+     - Both forms. H and L (or the forced pair) changing within a few ns
+       move both pairs inside one non-overlap time.
+     - medium
+     - The controller moves the level pair only at a clock edge after a
+       clock period in which H did not change, and holds H for one period
+       after a level move (FR-3).
+     - ``track_twotone``; later the controller bench.
+   * - CR-5
+     - First form. HO and LO have no hysteresis, and on a slow ramp pair B
+       toggles every 80 ns.
+     - low
+     - First form dropped.
+     - None needed.
+   * - CR-6
+     - Second form. The loaded two-section filter delays the mean by about
+       750 ns, and the forced pair settles into a limit cycle of +-6 to
+       9 mA with a 2 us period at every corner.
+     - high
+     - Second form dropped for the proportional shift, which the model
+       shows without a limit cycle (spread of 2.5 mA or less).
+     - ``il_error`` and ``il_drift`` rows.
+   * - CR-7
+     - ``il_drift`` on ``track_twotone`` compares a window that holds the
+       step in the mean, so no controller could pass it.
+     - high
+     - Both windows start after the step: the measured window starts 1 us
+       after the envelope and the one before it 0.2 us after.
+     - ``il_drift`` rows.
+   * - CR-8
+     - Second form. At 1.65 V DC and ss_cold the switching near 1 MHz
+       leaves the filtered mean swinging enough to assert ML 22 % of the
+       time, which adds the outer levels to the DC ripple.
+     - medium
+     - Second form dropped. With the proportional shift the model leaves
+       all nine DC cases of the ripple row unchanged.
+     - ``ripple`` at every corner and level.
+   * - CR-9
+     - Second form. After a wake at 0.6 V the filter holds +12 mA and
+       forces the upper pair at TRACK entry, overshooting to 28 mA.
+     - medium
+     - Second form dropped. The proportional shift moves the threshold by
+       the same mean, so the first microsecond after TRACK entry is
+       covered by the two-tone run, which wakes at 0.6 V.
+     - ``track_twotone``.
+   * - CR-10
+     - Second form. The filter nodes start wherever the last burst left
+       them.
+     - low
+     - None. With the proportional shift a stale filter only moves the
+       level threshold for its 0.5 us time constant, inside WAKE and IDLE.
+     - ``wakeup`` rows.
+   * - CR-11
+     - Built form. A level move at a clock edge inside a balance swap
+       takes the pass-through level from (0,0) to (1,1), both pairs at
+       once.
+     - high
+     - The level is held while a swap is under way or starts at that
+       edge.
+     - Icarus run of the review; later the controller bench.
+   * - CR-12
+     - Built form. An H glitch that returns before the next edge (two H
+       edges between samples) lets the level move 3 ns after pair A.
+     - medium
+     - None yet. It needs an H edge detector between clock edges (two
+       toggle flops), which waits for the controller bench.
+     - Listed in ``signoff/pending``; later the controller bench.
+   * - CR-13
+     - TRACK at (1,1) into SHUTDOWN opens both pairs at one edge.
+     - medium
+     - Leaving (1,1), SHUTDOWN opens pair A one clock period ahead of
+       pair B.
+     - Icarus run of the review; later the controller bench.
+   * - CR-14
+     - Built form. The mean pair of each level-select comparator leaves
+       its linear range near +4 mA, so L sticks high and the loop model
+       overshoots the load's mean by 8 to 18 %.
+     - high
+     - Every input pair of the two level-select comparators is degenerated
+       by 50 kohm. The block deck at tt then moves the threshold from
+       2.31 V at -10 mA to 0.91 V at +10 mA, and L never sticks.
+     - ``il_error`` rows at every corner.
+   * - CR-15
+     - Built form. With a proportional shift alone the loop model leaves
+       the inductor 11 to 13 % below the load at ss_cold once settled.
+     - medium
+     - SS_COLD_DISPOSITION
+     - ``il_error`` at ss_cold.
+   * - CR-16
+     - ``il_drift`` on the two-tone compared a window that held the step
+       in the mean.
+     - medium
+     - The drift is taken between the two halves of the measured window,
+       which starts 1 us after the envelope.
+     - ``il_drift`` rows.

@@ -507,17 +507,17 @@ C {lab_pin.sym} 1520 2720 0 1 {name=l331 sel=true lab=dtb}
 C {lab_pin.sym} 1520 2780 0 1 {name=l332 sel=true lab=VSS}
 C {lab_pin.sym} 1520 2750 0 1 {name=l333 sel=true lab=VSS}
 T {tail 20 uA, equal weight} 1530 2790 0 0 0.2 0.2 {}
-T {source degeneration: 100 k on the VOUT pair and 50 k on the mean pair double the mean's weight, and VOUT still overrides a mean pair at its limit} 0 2890 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 3000 0 0 {name=RDC1 L=95 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {source degeneration: 75 k on the VOUT pair and 50 k on the mean pair weigh the mean 1.5 times, and VOUT still overrides a mean pair at its limit} 0 2890 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 3000 0 0 {name=RDC1 L=71.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2970 0 0 {name=l334 sel=true lab=cs1}
 C {lab_pin.sym} 0 3030 0 0 {name=l335 sel=true lab=ct}
 C {lab_pin.sym} -20 3000 0 0 {name=l336 sel=true lab=VSS}
-T {100 k, 1 V at 10 uA} 30 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 3000 0 0 {name=RDC2 L=95 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {75 k, 0.75 V at 10 uA} 30 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 3000 0 0 {name=RDC2 L=71.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 2970 0 0 {name=l337 sel=true lab=cs2}
 C {lab_pin.sym} 300 3030 0 0 {name=l338 sel=true lab=ct}
 C {lab_pin.sym} 280 3000 0 0 {name=l339 sel=true lab=VSS}
-T {100 k, 1 V at 10 uA} 330 3040 0 0 0.2 0.2 {}
+T {75 k, 0.75 V at 10 uA} 330 3040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 3000 0 0 {name=RDC3 L=47.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 2970 0 0 {name=l340 sel=true lab=cs3}
 C {lab_pin.sym} 600 3030 0 0 {name=l341 sel=true lab=ctb}
@@ -528,16 +528,16 @@ C {lab_pin.sym} 900 2970 0 0 {name=l343 sel=true lab=cs4}
 C {lab_pin.sym} 900 3030 0 0 {name=l344 sel=true lab=ctb}
 C {lab_pin.sym} 880 3000 0 0 {name=l345 sel=true lab=VSS}
 T {50 k, 0.5 V at 10 uA} 930 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 3000 0 0 {name=RDD1 L=95 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 3000 0 0 {name=RDD1 L=71.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 2970 0 0 {name=l346 sel=true lab=ds1}
 C {lab_pin.sym} 1200 3030 0 0 {name=l347 sel=true lab=dt}
 C {lab_pin.sym} 1180 3000 0 0 {name=l348 sel=true lab=VSS}
-T {100 k, 1 V at 10 uA} 1230 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 3000 0 0 {name=RDD2 L=95 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {75 k, 0.75 V at 10 uA} 1230 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 3000 0 0 {name=RDD2 L=71.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 2970 0 0 {name=l349 sel=true lab=ds2}
 C {lab_pin.sym} 1500 3030 0 0 {name=l350 sel=true lab=dt}
 C {lab_pin.sym} 1480 3000 0 0 {name=l351 sel=true lab=VSS}
-T {100 k, 1 V at 10 uA} 1530 3040 0 0 0.2 0.2 {}
+T {75 k, 0.75 V at 10 uA} 1530 3040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 3000 0 0 {name=RDD3 L=47.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 2970 0 0 {name=l352 sel=true lab=ds3}
 C {lab_pin.sym} 1800 3030 0 0 {name=l353 sel=true lab=dtb}
