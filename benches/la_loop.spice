@@ -3,13 +3,23 @@ la loop gain and margins
 * la_loop.spice   la loop gain, broken at the output
 * ==================================================================
 
+.param lnom  = 47u
+.param ldcr  = 1
+.param lq    = 25
+.param lpin  = 0.5n
+.param rpin  = 50m
+.param ron   = 2.4
+
+* LX sits where the buck carries the load's DC current, so the amplifier idles
+.param vlx   = {vset*(1 + (ldcr + rpin + ron)/rload)}
+
 * ------------------------------------------------------------------
 * Supplies and pins
 * ------------------------------------------------------------------
 VSUP   board  0      {vdd}
 CBRD   board  0      1u
-LPIN   board  vinpin 0.5n
-RPIN   vinpin VIN    50m
+LPIN   board  vinpin {lpin}
+RPIN   vinpin VIN    {rpin}
 VCTL   VDD18  0      {vdd_ctl}
 
 REN    VIN    EN     1k
@@ -18,27 +28,46 @@ RBEN   VIN    BEN    1k
 RBENB  BENB   0      1k
 
 * ------------------------------------------------------------------
-* Bias and its other loads
+* Bias, with the precharge's input diode
 * ------------------------------------------------------------------
 xbias  VIN 0 VDD18 BEN BENB RDY IBLA IBHC IBFC bias
-XDHC   IBHC IBHC 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XDFC   IBFC IBFC 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XDFC   IBFC IBFC 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------
-* Amplifier, replica sense and load
+* Amplifier, current sense and comparators
 * ------------------------------------------------------------------
 VSET   venvsrc 0     {vset}
 RENV   venvsrc VENV  50
 
 xla    VIN 0 VENV VFB VOUT EN ENB IBLA GP GN la
 xsns   VIN 0 GP GN ISNS isense
-VSNS   ISNS   0      1.5
+xhc    VIN 0 VDD18 EN ENB IBHC ISNS VOUT H L hcomp
 
-RLOAD  VOUT   0      {rload}
-CLOAD  VOUT   0      100p
+* Controller input pins
+CH     H      0      10f
+CL     L      0      10f
 
 * Series voltage injection (Middlebrook), valid because VFB sees the 80 kohm divider against well under 50 ohm at VOUT
 VINJ   VFB    VOUT   dc 0 ac 1
+
+* ------------------------------------------------------------------
+* VOUT pin, load and inductor branch
+* ------------------------------------------------------------------
+LPOUT  VOUT   pout   {lpin}
+RPOUT  pout   VOUT_B {rpin}
+RLOAD  VOUT_B 0      {rload}
+CLOAD  VOUT_B 0      100p
+
+* Inductor with DCR and its Q = 25 loss at 5 MHz
+LOUT   LX_B   lout_n {lnom*lscale}
+ROUT   lout_n VOUT_B {ldcr}
+RQOUT  LX_B   VOUT_B {lq*6.2831853*5e6*lnom*lscale}
+
+* LX held through two conducting switches of the stage
+VLX    lxsrc  0      {vlx}
+RON    lxsrc  LX     {ron}
+LPLX   LX     plx    {lpin}
+RPLX   plx    LX_B   {rpin}
 
 * ------------------------------------------------------------------
 * Margins

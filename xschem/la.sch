@@ -27,19 +27,19 @@ C {lab_pin.sym} 100 200 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 140 230 0 1 {name=l3 lab=NB}
 C {lab_pin.sym} 140 200 0 1 {name=l4 lab=VSS}
 T {IB diode, 20 uA} 540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 200 0 0 {name=MB0 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 200 0 0 {name=MB0 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l5 lab=NB}
 C {lab_pin.sym} 480 200 0 0 {name=l6 lab=NB}
 C {lab_pin.sym} 520 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 520 200 0 1 {name=l8 lab=VSS}
 T {20 uA} 920 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 200 0 0 {name=MB1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 200 0 0 {name=MB1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 1 {name=l9 lab=BP}
 C {lab_pin.sym} 860 200 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 900 230 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 900 200 0 1 {name=l12 lab=VSS}
 T {PMOS diode, Vov 0.25 V} 1300 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 200 0 0 {name=MBP W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 200 0 0 {name=MBP W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 1 {name=l13 lab=BP}
 C {lab_pin.sym} 1240 200 0 0 {name=l14 lab=BP}
 C {lab_pin.sym} 1280 170 0 1 {name=l15 lab=VIN}
@@ -72,7 +72,7 @@ T {----------------------------------
   Input stage and folded cascode
 ----------------------------------} 40 640 0 0 0.3 0.3 {}
 T {tail 300 uA} 160 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 800 0 0 {name=MT W=180 L=1 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 800 0 0 {name=MT W=184 L=1 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 830 0 1 {name=l33 lab=TS}
 C {lab_pin.sym} 100 800 0 0 {name=l34 lab=BP}
 C {lab_pin.sym} 140 770 0 1 {name=l35 lab=VIN}
@@ -90,61 +90,61 @@ C {lab_pin.sym} 860 800 0 0 {name=l42 lab=END}
 C {lab_pin.sym} 900 770 0 1 {name=l43 lab=TS}
 C {lab_pin.sym} 900 800 0 1 {name=l44 lab=TS}
 T {fold sink 240 uA} 1300 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 800 0 0 {name=M5 W=48 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 800 0 0 {name=M5 W=77 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 770 0 1 {name=l45 lab=XA}
 C {lab_pin.sym} 1240 800 0 0 {name=l46 lab=NB}
 C {lab_pin.sym} 1280 830 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1280 800 0 1 {name=l48 lab=VSS}
 T {fold sink 240 uA} 1680 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 800 0 0 {name=M6 W=48 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 800 0 0 {name=M6 W=77 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1660 770 0 1 {name=l49 lab=XB}
 C {lab_pin.sym} 1620 800 0 0 {name=l50 lab=NB}
 C {lab_pin.sym} 1660 830 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1660 800 0 1 {name=l52 lab=VSS}
 T {cascode, 90 uA} 2060 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 800 0 0 {name=M7 W=15 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 800 0 0 {name=M7 W=34 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2040 770 0 1 {name=l53 lab=AB}
 C {lab_pin.sym} 2000 800 0 0 {name=l54 lab=BNC}
 C {lab_pin.sym} 2040 830 0 1 {name=l55 lab=XA}
 C {lab_pin.sym} 2040 800 0 1 {name=l56 lab=VSS}
 T {cascode, 90 uA} 160 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 1100 0 0 {name=M8 W=15 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 1100 0 0 {name=M8 W=34 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 1070 0 1 {name=l57 lab=GN}
 C {lab_pin.sym} 100 1100 0 0 {name=l58 lab=BNC}
 C {lab_pin.sym} 140 1130 0 1 {name=l59 lab=XB}
 C {lab_pin.sym} 140 1100 0 1 {name=l60 lab=VSS}
 T {low-voltage mirror} 540 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1100 0 0 {name=M9 W=30 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1100 0 0 {name=M9 W=250 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 1130 0 1 {name=l61 lab=YA}
 C {lab_pin.sym} 480 1100 0 0 {name=l62 lab=AT}
 C {lab_pin.sym} 520 1070 0 1 {name=l63 lab=VIN}
 C {lab_pin.sym} 520 1100 0 1 {name=l64 lab=VIN}
 T {low-voltage mirror} 920 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1100 0 0 {name=M10 W=30 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1100 0 0 {name=M10 W=250 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 1130 0 1 {name=l65 lab=YB}
 C {lab_pin.sym} 860 1100 0 0 {name=l66 lab=AT}
 C {lab_pin.sym} 900 1070 0 1 {name=l67 lab=VIN}
 C {lab_pin.sym} 900 1100 0 1 {name=l68 lab=VIN}
 T {cascode} 1300 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1100 0 0 {name=M11 W=30 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1100 0 0 {name=M11 W=66 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 1130 0 1 {name=l69 lab=AT}
 C {lab_pin.sym} 1240 1100 0 0 {name=l70 lab=BPC}
 C {lab_pin.sym} 1280 1070 0 1 {name=l71 lab=YA}
 C {lab_pin.sym} 1280 1100 0 1 {name=l72 lab=VIN}
 T {cascode} 1680 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1100 0 0 {name=M12 W=30 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1100 0 0 {name=M12 W=66 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1660 1130 0 1 {name=l73 lab=GP}
 C {lab_pin.sym} 1620 1100 0 0 {name=l74 lab=BPC}
 C {lab_pin.sym} 1660 1070 0 1 {name=l75 lab=YB}
 C {lab_pin.sym} 1660 1100 0 1 {name=l76 lab=VIN}
 T {replica of MFP} 2060 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 1100 0 0 {name=MFPR W=20 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 1100 0 0 {name=MFPR W=112 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2040 1130 0 1 {name=l77 lab=AB}
 C {lab_pin.sym} 2000 1100 0 0 {name=l78 lab=FP}
 C {lab_pin.sym} 2040 1070 0 1 {name=l79 lab=AT}
 C {lab_pin.sym} 2040 1100 0 1 {name=l80 lab=VIN}
 T {replica of MFN} 160 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 1400 0 0 {name=MFNR W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 1400 0 0 {name=MFNR W=56 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 1370 0 1 {name=l81 lab=AT}
 C {lab_pin.sym} 100 1400 0 0 {name=l82 lab=FN}
 C {lab_pin.sym} 140 1430 0 1 {name=l83 lab=AB}
@@ -155,49 +155,49 @@ T {--------------------
   Class-AB control
 --------------------} 40 1540 0 0 0.3 0.3 {}
 T {floating pair, 45 uA} 160 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 1700 0 0 {name=MFP W=20 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 1700 0 0 {name=MFP W=112 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 1730 0 1 {name=l85 lab=GN}
 C {lab_pin.sym} 100 1700 0 0 {name=l86 lab=FP}
 C {lab_pin.sym} 140 1670 0 1 {name=l87 lab=GP}
 C {lab_pin.sym} 140 1700 0 1 {name=l88 lab=VIN}
 T {floating pair, 45 uA} 540 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1700 0 0 {name=MFN W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1700 0 0 {name=MFN W=56 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 1670 0 1 {name=l89 lab=GP}
 C {lab_pin.sym} 480 1700 0 0 {name=l90 lab=FN}
 C {lab_pin.sym} 520 1730 0 1 {name=l91 lab=GN}
 C {lab_pin.sym} 520 1700 0 1 {name=l92 lab=VSS}
 T {26 uA} 920 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1700 0 0 {name=MB4 W=15.6 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1700 0 0 {name=MB4 W=58 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 1730 0 1 {name=l93 lab=FN}
 C {lab_pin.sym} 860 1700 0 0 {name=l94 lab=BP}
 C {lab_pin.sym} 900 1670 0 1 {name=l95 lab=VIN}
 C {lab_pin.sym} 900 1700 0 1 {name=l96 lab=VIN}
 T {MFN density} 1300 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 1700 0 0 {name=MFN2 W=6.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 1700 0 0 {name=MFN2 W=26 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 1670 0 1 {name=l97 lab=FN}
 C {lab_pin.sym} 1240 1700 0 0 {name=l98 lab=FN}
 C {lab_pin.sym} 1280 1730 0 1 {name=l99 lab=FN1}
 C {lab_pin.sym} 1280 1700 0 1 {name=l100 lab=VSS}
 T {one MNO finger} 1680 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 1700 0 0 {name=MFN1 W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 1700 0 0 {name=MFN1 W=40 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1660 1670 0 1 {name=l101 lab=FN1}
 C {lab_pin.sym} 1620 1700 0 0 {name=l102 lab=FN1}
 C {lab_pin.sym} 1660 1730 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1660 1700 0 1 {name=l104 lab=VSS}
 T {26 uA} 2060 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1700 0 0 {name=MB5 W=5.2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1700 0 0 {name=MB5 W=19.4 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2040 1670 0 1 {name=l105 lab=FP}
 C {lab_pin.sym} 2000 1700 0 0 {name=l106 lab=NB}
 C {lab_pin.sym} 2040 1730 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 2040 1700 0 1 {name=l108 lab=VSS}
 T {MFP density} 160 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 2000 0 0 {name=MFP2 W=13 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 2000 0 0 {name=MFP2 W=52 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 2030 0 1 {name=l109 lab=FP}
 C {lab_pin.sym} 100 2000 0 0 {name=l110 lab=FP}
 C {lab_pin.sym} 140 1970 0 1 {name=l111 lab=FP1}
 C {lab_pin.sym} 140 2000 0 1 {name=l112 lab=VIN}
 T {one MPO finger} 540 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2000 0 0 {name=MFP1 W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2000 0 0 {name=MFP1 W=80 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 2030 0 1 {name=l113 lab=FP1}
 C {lab_pin.sym} 480 2000 0 0 {name=l114 lab=FP1}
 C {lab_pin.sym} 520 1970 0 1 {name=l115 lab=VIN}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 480 2300 0 0 {name=l122 lab=GN}
 C {lab_pin.sym} 520 2330 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 520 2300 0 1 {name=l124 lab=VSS}
 T {Miller} 920 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2300 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2300 0 0 {name=CCP model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 2270 0 1 {name=l125 lab=VOUT}
 C {lab_pin.sym} 880 2330 0 1 {name=l126 lab=CPB}
 T {zero nulling, 1.5 k} 1300 2340 0 0 0.2 0.2 {}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 1260 2270 0 1 {name=l127 lab=CPB}
 C {lab_pin.sym} 1260 2330 0 1 {name=l128 lab=GP}
 C {lab_pin.sym} 1240 2300 0 0 {name=l129 lab=VSS}
 T {Miller} 1680 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 2300 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 2300 0 0 {name=CCN model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 2270 0 1 {name=l130 lab=VOUT}
 C {lab_pin.sym} 1640 2330 0 1 {name=l131 lab=CNB}
 T {zero nulling, 1.5 k} 2060 2340 0 0 0.2 0.2 {}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 100 2600 0 0 {name=l137 lab=VSS}
 T {40 k} 540 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 2600 0 0 {name=R2E L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 2570 0 1 {name=l138 lab=END}
-C {lab_pin.sym} 500 2630 0 1 {name=l139 lab=EBOT}
+C {lab_pin.sym} 500 2630 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 480 2600 0 0 {name=l140 lab=VSS}
 T {speed-up} 920 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2600 0 0 {name=C1E model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
@@ -260,12 +260,8 @@ T {speed-up, less M2 Cgs} 1300 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2600 0 0 {name=C2E model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 2570 0 1 {name=l143 lab=END}
 C {lab_pin.sym} 1260 2630 0 1 {name=l144 lab=VSS}
-T {divider switch} 1680 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 2600 0 0 {name=MSE W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1660 2570 0 1 {name=l145 lab=EBOT}
-C {lab_pin.sym} 1620 2600 0 0 {name=l146 lab=EN}
-C {lab_pin.sym} 1660 2630 0 1 {name=l147 lab=VSS}
-C {lab_pin.sym} 1660 2600 0 1 {name=l148 lab=VSS}
+T {The dividers have no enable switch. A switched divider left END at VENV} 2400 2540 0 0 0.2 0.2 {}
+T {while disabled, and VOUT overshot by 25 % at enable.} 2400 2580 0 0 0.2 0.2 {}
 T {40 k} 2060 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2020 2600 0 0 {name=R1F L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 2570 0 1 {name=l149 lab=VFB}
@@ -274,7 +270,7 @@ C {lab_pin.sym} 2000 2600 0 0 {name=l151 lab=VSS}
 T {40 k} 160 2940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 120 2900 0 0 {name=R2F L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 2870 0 1 {name=l152 lab=FBD}
-C {lab_pin.sym} 120 2930 0 1 {name=l153 lab=FBOT}
+C {lab_pin.sym} 120 2930 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 100 2900 0 0 {name=l154 lab=VSS}
 T {speed-up} 540 2940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 2900 0 0 {name=C1F model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
@@ -284,12 +280,6 @@ T {speed-up, less M1 Cgs} 920 2940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2900 0 0 {name=C2F model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 2870 0 1 {name=l157 lab=FBD}
 C {lab_pin.sym} 880 2930 0 1 {name=l158 lab=VSS}
-T {divider switch} 1300 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 2900 0 0 {name=MSF W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 2870 0 1 {name=l159 lab=FBOT}
-C {lab_pin.sym} 1240 2900 0 0 {name=l160 lab=EN}
-C {lab_pin.sym} 1280 2930 0 1 {name=l161 lab=VSS}
-C {lab_pin.sym} 1280 2900 0 1 {name=l162 lab=VSS}
 T {---------------------
   Power-down clamps
 ---------------------} 40 3040 0 0 0.3 0.3 {}
