@@ -4,6 +4,42 @@
 * ======================================================================
 
 * ----------------------------------------------------------------------
+* Input branches that the bias feeds, sized as in the cells
+* ----------------------------------------------------------------------
+* la: enable switch, NB diode and every device on NB
+.subckt la_input IB EN ENB VIN VSS
+XMEN   IB  EN  NB  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMB0   NB  NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=8    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMOFF1 NB  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMB1   VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=8    nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMB3   VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=2    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5    VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=77   nf=12 ad=11.16 as=13.03 pd=80.48 ps=93.89
+XM6    VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=77   nf=12 ad=11.16 as=13.03 pd=80.48 ps=93.89
+XMB5   VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=19.4 nf=2  ad=2.813 as=5.626 pd=19.98 ps=39.96
+.ends la_input
+
+* hcomp: IB diode and its seven mirrors
+.subckt hcomp_input IB ENB VIN VSS
+XMNB   IB  IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMNBX  IB  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMPBN  VIN IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMAT   VIN IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMA6   VIN IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMCT   VIN IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMC6   VIN IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMDT   VIN IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMD6   VIN IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+.ends hcomp_input
+
+* fcpre: IB diode and its two mirrors
+.subckt fcpre_input IB ENB VIN VSS
+XMNB    IB  IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMNBOFF IB  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMNB1   VIN IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMNCSK  VIN IB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=32 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9
+.ends fcpre_input
+
+* ----------------------------------------------------------------------
 * Enable edge at a steady supply
 * ----------------------------------------------------------------------
 vbat  vbat 0 {vdd}
@@ -17,11 +53,12 @@ ren   en_s  en 1k
 venb  enb_s 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 renb  enb_s enb 1k
 
+* The amplifier and comparators are enabled with the bias, so every load is present from the start
 xbias vin 0 v18 en enb rdy ibla ibhc ibfc bias
 vmla  ibla la_in 0
-xla   la_in la_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xhc   ibhc  ibhc  0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfc   ibfc  ibfc  0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xla   la_in en enb vin 0 la_input
+xhc   ibhc  enb vin 0 hcomp_input
+xfc   ibfc  enb vin 0 fcpre_input
 
 * ----------------------------------------------------------------------
 * 100 us supply ramp with EN tied to VIN
@@ -32,9 +69,9 @@ rrpin r_vin rvin 50m
 v18r  v18r 0 {vdd_ctl}
 xrbias rvin 0 v18r rvin 0 rrdy rbla rbhc rbfc bias
 vmrla rbla rla_in 0
-xrla  rla_in rla_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrhc  rbhc   rbhc   0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrfc  rbfc   rbfc   0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrla  rla_in rvin 0 rvin 0 la_input
+xrhc  rbhc   0 rvin 0 hcomp_input
+xrfc  rbfc   0 rvin 0 fcpre_input
 
 .control
 set num_threads=1

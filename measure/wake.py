@@ -1,7 +1,7 @@
 # ======================================================================
-# wake.py    settling time from enable
+# wake.py    settling time and overshoot from enable
 # ======================================================================
-"""Wake-up time of the wake bench, printed as 'name = number'."""
+"""Wake-up time and overshoot of the wake bench, printed as 'name = number'."""
 
 import argparse
 import os
@@ -41,6 +41,22 @@ def settle_time(time, start, conditions):
     return float(time[last + 1] - start), True
 
 
+def overshoot_pct(time, start, target, output):
+    """Largest excursion of the output beyond its target after start, in % of the target.
+
+    The side that counts is the one away from where the output stood at start,
+    so a rise from below is judged above the target and a fall from above below it.
+    """
+    after = window(time, start, time[-1])
+    level = float(np.median(target[after]))
+    if level <= 0:
+        raise WaveformError(f"target {level} V is not positive")
+    beyond = output[after] - level
+    if np.interp(start, time, output) > level:
+        beyond = -beyond
+    return max(float(beyond.max()), 0.0) / level * 100
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=None, help="wrdata file (default $SIGNOFF_DIR/wake.dat)")
@@ -59,6 +75,7 @@ def main(argv=None):
         cf = signal(waves, "v(xb.cfp_b)") - signal(waves, "v(xb.cf_bottom)")
         half = signal(waves, "v(xb.vin)") / 2
         half = np.full_like(half, np.median(half[time >= start]))
+        overshoot = overshoot_pct(time, start, target, output)
         settle, settled = settle_time(time, start, [
             np.abs(output - target) <= args.output_tolerance * np.abs(target),
             np.abs(cf - half) <= args.cf_tolerance * half,
@@ -70,6 +87,7 @@ def main(argv=None):
     if not settled:
         print("wake: not settled within the record; settle_us is the record length", file=sys.stderr)
     print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"overshoot_pct = {overshoot:.3f}")
     return 0
 
 

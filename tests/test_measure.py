@@ -124,6 +124,34 @@ def test_edge_time_is_the_rising_edge():
     assert wake.edge_time(time, enable, 0.9) == pytest.approx(0.3e-6, abs=0.2e-9)
 
 
+def damped_step(time, start, level, first, peak_pct):
+    """A step from first to level at start, ringing once by peak_pct of level."""
+    rise = np.clip((time - start) / 50e-9, 0, 1)
+    ring = np.where(time > start, np.exp(-(time - start) / 200e-9) * np.sin(np.pi * np.clip((time - start) / 400e-9, 0, 1)), 0)
+    return first + (level - first) * rise + np.sign(level - first) * level * peak_pct / 100 * ring / ring.max()
+
+
+@pytest.mark.parametrize("first, level, peak", [(0.0, 0.8, 12.0), (0.0, 2.4, 3.0), (2.4, 0.8, 7.0)])
+def test_overshoot_known(first, level, peak):
+    time = sampled(3e-6)
+    output = damped_step(time, 0.2e-6, level, first, peak)
+    target = np.full_like(time, level)
+    assert wake.overshoot_pct(time, 0.2e-6, target, output) == pytest.approx(peak, rel=0.05)
+
+
+def test_overshoot_ignores_the_side_it_came_from():
+    time = sampled(3e-6)
+    output = damped_step(time, 0.2e-6, 0.8, 0.0, -9.0)
+    target = np.full_like(time, 0.8)
+    assert wake.overshoot_pct(time, 0.2e-6, target, output) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_overshoot_rejects_a_missing_target():
+    time = sampled(1e-6)
+    with pytest.raises(WaveformError):
+        wake.overshoot_pct(time, 0.2e-6, np.zeros_like(time), np.ones_like(time))
+
+
 # ----------------------------------------------------------------------
 # Waveform files
 # ----------------------------------------------------------------------

@@ -26,19 +26,19 @@ C {lab_pin.sym} 140 170 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} 100 200 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 140 230 0 1 {name=l3 lab=NB}
 C {lab_pin.sym} 140 200 0 1 {name=l4 lab=VSS}
-T {IB diode, 20 uA} 540 240 0 0 0.2 0.2 {}
+T {IB diode, 20 uA, L = 2 for matching} 540 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 200 0 0 {name=MB0 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l5 lab=NB}
 C {lab_pin.sym} 480 200 0 0 {name=l6 lab=NB}
 C {lab_pin.sym} 520 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 520 200 0 1 {name=l8 lab=VSS}
-T {20 uA} 920 240 0 0 0.2 0.2 {}
+T {20 uA, L = 2 as MB0} 920 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 200 0 0 {name=MB1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 1 {name=l9 lab=BP}
 C {lab_pin.sym} 860 200 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 900 230 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 900 200 0 1 {name=l12 lab=VSS}
-T {PMOS diode, Vov 0.25 V} 1300 240 0 0 0.2 0.2 {}
+T {PMOS diode, Vov 0.25 V, L = 2 for matching} 1300 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 200 0 0 {name=MBP W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 1 {name=l13 lab=BP}
 C {lab_pin.sym} 1240 200 0 0 {name=l14 lab=BP}
@@ -71,55 +71,55 @@ C {lab_pin.sym} 520 500 0 1 {name=l32 lab=VIN}
 T {----------------------------------
   Input stage and folded cascode
 ----------------------------------} 40 640 0 0 0.3 0.3 {}
-T {tail 300 uA} 160 840 0 0 0.2 0.2 {}
+T {tail 400 uA, equal to the fold sinks for slew} 160 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 800 0 0 {name=MT W=184 L=1 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 830 0 1 {name=l33 lab=TS}
 C {lab_pin.sym} 100 800 0 0 {name=l34 lab=BP}
 C {lab_pin.sym} 140 770 0 1 {name=l35 lab=VIN}
 C {lab_pin.sym} 140 800 0 1 {name=l36 lab=VIN}
-T {VFB/2 side, gm 2.1 mS} 540 840 0 0 0.2 0.2 {}
+T {VFB/2 side} 540 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 800 0 0 {name=M1 W=200 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 830 0 1 {name=l37 lab=XA}
 C {lab_pin.sym} 480 800 0 0 {name=l38 lab=FBD}
 C {lab_pin.sym} 520 770 0 1 {name=l39 lab=TS}
 C {lab_pin.sym} 520 800 0 1 {name=l40 lab=TS}
-T {VENV/2 side, gm 2.1 mS} 920 840 0 0 0.2 0.2 {}
+T {VENV/2 side} 920 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 800 0 0 {name=M2 W=200 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 830 0 1 {name=l41 lab=XB}
 C {lab_pin.sym} 860 800 0 0 {name=l42 lab=END}
 C {lab_pin.sym} 900 770 0 1 {name=l43 lab=TS}
 C {lab_pin.sym} 900 800 0 1 {name=l44 lab=TS}
-T {fold sink 240 uA} 1300 840 0 0 0.2 0.2 {}
+T {fold sink 400 uA, sets the gate slew} 1300 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 800 0 0 {name=M5 W=77 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 770 0 1 {name=l45 lab=XA}
 C {lab_pin.sym} 1240 800 0 0 {name=l46 lab=NB}
 C {lab_pin.sym} 1280 830 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1280 800 0 1 {name=l48 lab=VSS}
-T {fold sink 240 uA} 1680 840 0 0 0.2 0.2 {}
+T {fold sink 400 uA, sets the gate slew} 1680 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 800 0 0 {name=M6 W=77 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1660 770 0 1 {name=l49 lab=XB}
 C {lab_pin.sym} 1620 800 0 0 {name=l50 lab=NB}
 C {lab_pin.sym} 1660 830 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1660 800 0 1 {name=l52 lab=VSS}
-T {cascode, 90 uA} 2060 840 0 0 0.2 0.2 {}
+T {cascode, 200 uA} 2060 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 800 0 0 {name=M7 W=34 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2040 770 0 1 {name=l53 lab=AB}
 C {lab_pin.sym} 2000 800 0 0 {name=l54 lab=BNC}
 C {lab_pin.sym} 2040 830 0 1 {name=l55 lab=XA}
 C {lab_pin.sym} 2040 800 0 1 {name=l56 lab=VSS}
-T {cascode, 90 uA} 160 1140 0 0 0.2 0.2 {}
+T {cascode, 200 uA} 160 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 1100 0 0 {name=M8 W=34 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 1070 0 1 {name=l57 lab=GN}
 C {lab_pin.sym} 100 1100 0 0 {name=l58 lab=BNC}
 C {lab_pin.sym} 140 1130 0 1 {name=l59 lab=XB}
 C {lab_pin.sym} 140 1100 0 1 {name=l60 lab=VSS}
-T {low-voltage mirror} 540 1140 0 0 0.2 0.2 {}
+T {mirror at MPO density, so AT follows GP} 540 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1100 0 0 {name=M9 W=250 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 1130 0 1 {name=l61 lab=YA}
 C {lab_pin.sym} 480 1100 0 0 {name=l62 lab=AT}
 C {lab_pin.sym} 520 1070 0 1 {name=l63 lab=VIN}
 C {lab_pin.sym} 520 1100 0 1 {name=l64 lab=VIN}
-T {low-voltage mirror} 920 1140 0 0 0.2 0.2 {}
+T {mirror at MPO density, so AT follows GP} 920 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1100 0 0 {name=M10 W=250 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 1130 0 1 {name=l65 lab=YB}
 C {lab_pin.sym} 860 1100 0 0 {name=l66 lab=AT}
@@ -150,60 +150,62 @@ C {lab_pin.sym} 100 1400 0 0 {name=l82 lab=FN}
 C {lab_pin.sym} 140 1430 0 1 {name=l83 lab=AB}
 C {lab_pin.sym} 140 1400 0 1 {name=l84 lab=VSS}
 T {MFPR and MFNR hold AB near GN, so M7 and M8} 2400 1340 0 0 0.2 0.2 {}
-T {see equal drain voltages (systematic offset 0.3 mV).} 2400 1380 0 0 0.2 0.2 {}
+T {see equal drain voltages (systematic offset 0.4 mV).} 2400 1380 0 0 0.2 0.2 {}
 T {--------------------
   Class-AB control
 --------------------} 40 1540 0 0 0.3 0.3 {}
-T {floating pair, 45 uA} 160 1740 0 0 0.2 0.2 {}
+T {floating pair, L = 1 for matching} 160 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 1700 0 0 {name=MFP W=112 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 1730 0 1 {name=l85 lab=GN}
 C {lab_pin.sym} 100 1700 0 0 {name=l86 lab=FP}
 C {lab_pin.sym} 140 1670 0 1 {name=l87 lab=GP}
 C {lab_pin.sym} 140 1700 0 1 {name=l88 lab=VIN}
-T {floating pair, 45 uA} 540 1740 0 0 0.2 0.2 {}
+T {floating pair, L = 1 for matching} 540 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1700 0 0 {name=MFN W=56 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 1670 0 1 {name=l89 lab=GP}
 C {lab_pin.sym} 480 1700 0 0 {name=l90 lab=FN}
 C {lab_pin.sym} 520 1730 0 1 {name=l91 lab=GN}
 C {lab_pin.sym} 520 1700 0 1 {name=l92 lab=VSS}
-T {26 uA} 920 1740 0 0 0.2 0.2 {}
+T {48 uA, L = 2 for matching} 920 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1700 0 0 {name=MB4 W=58 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 1730 0 1 {name=l93 lab=FN}
 C {lab_pin.sym} 860 1700 0 0 {name=l94 lab=BP}
 C {lab_pin.sym} 900 1670 0 1 {name=l95 lab=VIN}
 C {lab_pin.sym} 900 1700 0 1 {name=l96 lab=VIN}
-T {MFN density} 1300 1740 0 0 0.2 0.2 {}
+T {MFN density at 48 uA} 1300 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 1700 0 0 {name=MFN2 W=26 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 1670 0 1 {name=l97 lab=FN}
 C {lab_pin.sym} 1240 1700 0 0 {name=l98 lab=FN}
 C {lab_pin.sym} 1280 1730 0 1 {name=l99 lab=FN1}
 C {lab_pin.sym} 1280 1700 0 1 {name=l100 lab=VSS}
-T {one MNO finger} 1680 1740 0 0 0.2 0.2 {}
+T {two MNO fingers} 1680 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 1700 0 0 {name=MFN1 W=40 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1660 1670 0 1 {name=l101 lab=FN1}
 C {lab_pin.sym} 1620 1700 0 0 {name=l102 lab=FN1}
 C {lab_pin.sym} 1660 1730 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1660 1700 0 1 {name=l104 lab=VSS}
-T {26 uA} 2060 1740 0 0 0.2 0.2 {}
+T {48 uA, L = 2 for matching} 2060 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1700 0 0 {name=MB5 W=19.4 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2040 1670 0 1 {name=l105 lab=FP}
 C {lab_pin.sym} 2000 1700 0 0 {name=l106 lab=NB}
 C {lab_pin.sym} 2040 1730 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 2040 1700 0 1 {name=l108 lab=VSS}
-T {MFP density} 160 2040 0 0 0.2 0.2 {}
+T {MFP density at 48 uA} 160 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 2000 0 0 {name=MFP2 W=52 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 2030 0 1 {name=l109 lab=FP}
 C {lab_pin.sym} 100 2000 0 0 {name=l110 lab=FP}
 C {lab_pin.sym} 140 1970 0 1 {name=l111 lab=FP1}
 C {lab_pin.sym} 140 2000 0 1 {name=l112 lab=VIN}
-T {one MPO finger} 540 2040 0 0 0.2 0.2 {}
+T {two MPO fingers} 540 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2000 0 0 {name=MFP1 W=80 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 2030 0 1 {name=l113 lab=FP1}
 C {lab_pin.sym} 480 2000 0 0 {name=l114 lab=FP1}
 C {lab_pin.sym} 520 1970 0 1 {name=l115 lab=VIN}
 C {lab_pin.sym} 520 2000 0 1 {name=l116 lab=VIN}
-T {Quiescent current 1.5 mA in MPO and MNO} 2400 1940 0 0 0.2 0.2 {}
-T {(gm 44 mS), set by the stack current.} 2400 1980 0 0 0.2 0.2 {}
+T {Quiescent current 1.6 mA in MPO and MNO,} 2400 1940 0 0 0.2 0.2 {}
+T {set by the stack current over the floating-pair current.} 2400 1980
+T {The loop and its bias mirrors are sized for area, because} 2400 2020 0 0 0.2 0.2 {}
+T {the output current follows their threshold mismatch.} 2400 2060 0 0 0.2 0.2 {}
 T {---------------------------------
   Output stage and compensation
 ---------------------------------} 40 2140 0 0 0.3 0.3 {}
