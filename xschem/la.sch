@@ -244,13 +244,13 @@ T {at 1010 um per device. isense copies one 40 um finger.} 2400 2280 0 0 0.2 0.2
 T {---------------------
   Feedback dividers
 ---------------------} 40 2440 0 0 0.3 0.3 {}
-T {40 k} 160 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 120 2600 0 0 {name=R1E L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {36 k, 1.41 um wide for matching} 160 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 120 2600 0 0 {name=R1E L=157 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 2570 0 1 {name=l135 lab=VENV}
 C {lab_pin.sym} 120 2630 0 1 {name=l136 lab=END}
 C {lab_pin.sym} 100 2600 0 0 {name=l137 lab=VSS}
-T {40 k} 540 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 2600 0 0 {name=R2E L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {36 k, 1.41 um wide for matching} 540 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 2600 0 0 {name=R2E L=157 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 2570 0 1 {name=l138 lab=END}
 C {lab_pin.sym} 500 2630 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 480 2600 0 0 {name=l140 lab=VSS}
@@ -264,13 +264,13 @@ C {lab_pin.sym} 1260 2570 0 1 {name=l143 lab=END}
 C {lab_pin.sym} 1260 2630 0 1 {name=l144 lab=VSS}
 T {The dividers have no enable switch. A switched divider left END at VENV} 2400 2540 0 0 0.2 0.2 {}
 T {while disabled, and VOUT overshot by 25 % at enable.} 2400 2580 0 0 0.2 0.2 {}
-T {40 k} 2060 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2020 2600 0 0 {name=R1F L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {36 k, 1.41 um wide for matching} 2060 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2020 2600 0 0 {name=R1F L=157 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 2570 0 1 {name=l149 lab=VFB}
 C {lab_pin.sym} 2020 2630 0 1 {name=l150 lab=FBD}
 C {lab_pin.sym} 2000 2600 0 0 {name=l151 lab=VSS}
-T {40 k} 160 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 120 2900 0 0 {name=R2F L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {36 k, 1.41 um wide for matching} 160 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 120 2900 0 0 {name=R2F L=157 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 2870 0 1 {name=l152 lab=FBD}
 C {lab_pin.sym} 120 2930 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 100 2900 0 0 {name=l154 lab=VSS}
