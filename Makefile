@@ -10,7 +10,7 @@ CONTROLLER := $(BUILD)/rtl/etm_ctrl.vvp
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl sim check test clean
+.PHONY: all netlists rtl sim la_mismatch crossed_la check test clean
 
 all: netlists rtl
 
@@ -43,6 +43,20 @@ $(CONTROLLER): rtl/etm_ctrl.sv
 sim: all
 	signoff sim signoff/ermtrack.toml track --corner tt --samples 0
 	$(PYTHON) -m measure.plot_track $(BUILD)/signoff/ermtrack.sim.track/spec/track/tt/track.dat doc/track_tt.png
+
+# ----------------------------------------------------------------------
+# Amplifier sweeps outside CI
+# ----------------------------------------------------------------------
+# doc/la_mismatch.rst is committed; this target makes it again, misses included.
+la_mismatch: all
+	-signoff sim signoff/ermtrack.toml la_mismatch --corner tt --samples 30 --out $(BUILD)/la_mismatch
+	$(PYTHON) -m measure.mismatch_table $(BUILD)/la_mismatch/spec/values.csv doc/la_mismatch.rst
+
+# The configuration sits below signoff/ so that check leaves it out.
+CROSSED := ss_hot,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high
+
+crossed_la: all
+	signoff sim signoff/crossed/crossed_la.toml la_loop la_slew --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed_la
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

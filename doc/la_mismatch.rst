@@ -1,0 +1,44 @@
+.. ======================================================================
+.. la_mismatch.rst    amplifier spread over mismatch samples
+.. ======================================================================
+
+===========================
+la spread over mismatch
+===========================
+
+1. Design
+=========
+
+The idle current of the output stage is set by two translinear loops, in
+which each output device's gate voltage is the sum of two diode voltages
+less that of the floating pair. Threshold mismatch in those loops and in
+the mirrors that feed their stacks moves the output current
+exponentially, so the floating pair and its density replicas have
+L = 1 um, the stack diodes carry two output fingers' worth of current, and
+the NB and BP reference diodes and the stack current sources have
+L = 2 um. Every matched device is drawn as its own instance, because
+copies made with ``m`` share one mismatch draw.
+
+The offset is dominated by the input pair and the fold mirror once the
+divider resistors are 1.41 um wide.
+
+2. Results
+==========
+
+The following table gives the amplifier's own supply current and its
+offset at a 1.0 V envelope, unloaded except for 100 pF, over 30
+fixed-seed mismatch samples at tt. The bench holds the bias, ``isense``
+and ``hcomp`` as in the circuit. The idle-current limit is the
+amplifier's share of the 4 mA quiescent limit, and the offset limit
+(either sign) is the 3 sigma offset allowed in the tracking budget.
+
++---------------------+------+-------+-------+--------+-------+--------+
+| Figure              | Unit | Mean  | Sigma | Worst  | Limit | Status |
++=====================+======+=======+=======+========+=======+========+
+| Idle current        | mA   | 2.491 | 0.196 | 2.973  | 3.3   | met    |
++---------------------+------+-------+-------+--------+-------+--------+
+| Offset, VOUT - VENV | mV   | 1.134 | 5.023 | 11.152 | 10    | missed |
++---------------------+------+-------+-------+--------+-------+--------+
+
+Run: ``make la_mismatch`` (bench ``la_mismatch``, schematic netlists,
+30 samples at tt) on commit 2320c23.
