@@ -263,7 +263,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2600 0 0 {name=C2E model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 1260 2570 0 1 {name=l143 lab=END}
 C {lab_pin.sym} 1260 2630 0 1 {name=l144 lab=VSS}
 T {The dividers have no enable switch. A switched divider left END at VENV} 2400 2540 0 0 0.2 0.2 {}
-T {while disabled, and VOUT overshot by 25 % at enable.} 2400 2580 0 0 0.2 0.2 {}
+T {while disabled, and VOUT overshot by 25 % at enable. MSS holds END at VSS} 2400 2580 0 0 0.2 0.2 {}
+T {until FN shows that the PMOS bias is up, so the target then rises with the} 2400 2620 0 0 0.2 0.2 {}
+T {divider's 40 ns time constant and an unloaded VOUT charges below the} 2400 2660 0 0 0.2 0.2 {}
+T {4 mA threshold of hcomp instead of slewing after a target already risen.} 2400 2700 0 0 0.2 0.2 {}
+T {soft start} 1680 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 2600 0 0 {name=MSS W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1660 2570 0 1 {name=l145 lab=END}
+C {lab_pin.sym} 1620 2600 0 0 {name=l146 lab=SSG}
+C {lab_pin.sym} 1660 2630 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 1660 2600 0 1 {name=l148 lab=VSS}
 T {36 k, 1.41 um wide for matching} 2060 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2020 2600 0 0 {name=R1F L=157 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 2570 0 1 {name=l149 lab=VFB}
@@ -282,6 +291,18 @@ T {speed-up, less M1 Cgs} 920 2940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2900 0 0 {name=C2F model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 2870 0 1 {name=l157 lab=FBD}
 C {lab_pin.sym} 880 2930 0 1 {name=l158 lab=VSS}
+T {soft-start gate, weak pull-up} 1300 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 2900 0 0 {name=MSI1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 2930 0 1 {name=l400 lab=SSG}
+C {lab_pin.sym} 1240 2900 0 0 {name=l401 lab=FN}
+C {lab_pin.sym} 1280 2870 0 1 {name=l402 lab=VIN}
+C {lab_pin.sym} 1280 2900 0 1 {name=l403 lab=VIN}
+T {soft-start gate, pulls SSG low once FN is up} 1680 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 2900 0 0 {name=MSI2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1660 2870 0 1 {name=l404 lab=SSG}
+C {lab_pin.sym} 1620 2900 0 0 {name=l405 lab=FN}
+C {lab_pin.sym} 1660 2930 0 1 {name=l406 lab=VSS}
+C {lab_pin.sym} 1660 2900 0 1 {name=l407 lab=VSS}
 T {---------------------
   Power-down clamps
 ---------------------} 40 3040 0 0 0.3 0.3 {}
