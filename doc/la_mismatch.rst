@@ -37,8 +37,8 @@ amplifier's share of the 4 mA quiescent limit, and the offset limit
 +=====================+======+=======+=======+========+=======+========+
 | Idle current        | mA   | 2.491 | 0.196 | 2.973  | 3.3   | met    |
 +---------------------+------+-------+-------+--------+-------+--------+
-| Offset, VOUT - VENV | mV   | 1.134 | 5.023 | 11.152 | 10    | missed |
+| Offset, VOUT - VENV | mV   | 1.093 | 5.648 | 11.664 | 10    | missed |
 +---------------------+------+-------+-------+--------+-------+--------+
 
 Run: ``make la_mismatch`` (bench ``la_mismatch``, schematic netlists,
-30 samples at tt) on commit 2320c23.
+30 samples at tt) on commit 3cbc631.
