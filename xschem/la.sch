@@ -113,14 +113,14 @@ C {lab_pin.sym} 140 1070 0 1 {name=l57 lab=GN}
 C {lab_pin.sym} 100 1100 0 0 {name=l58 lab=BNC}
 C {lab_pin.sym} 140 1130 0 1 {name=l59 lab=XB}
 C {lab_pin.sym} 140 1100 0 1 {name=l60 lab=VSS}
-T {mirror at MPO density, so AT follows GP} 540 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1100 0 0 {name=M9 W=250 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {mirror at half the MPO density, so AT sits at GP} 540 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1100 0 0 {name=M9 W=500 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 1130 0 1 {name=l61 lab=YA}
 C {lab_pin.sym} 480 1100 0 0 {name=l62 lab=AT}
 C {lab_pin.sym} 520 1070 0 1 {name=l63 lab=VIN}
 C {lab_pin.sym} 520 1100 0 1 {name=l64 lab=VIN}
-T {mirror at MPO density, so AT follows GP} 920 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1100 0 0 {name=M10 W=250 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {mirror at half the MPO density, so AT sits at GP} 920 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1100 0 0 {name=M10 W=500 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 1130 0 1 {name=l65 lab=YB}
 C {lab_pin.sym} 860 1100 0 0 {name=l66 lab=AT}
 C {lab_pin.sym} 900 1070 0 1 {name=l67 lab=VIN}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 100 1400 0 0 {name=l82 lab=FN}
 C {lab_pin.sym} 140 1430 0 1 {name=l83 lab=AB}
 C {lab_pin.sym} 140 1400 0 1 {name=l84 lab=VSS}
 T {MFPR and MFNR hold AB near GN, so M7 and M8} 2400 1340 0 0 0.2 0.2 {}
-T {see equal drain voltages (systematic offset 0.4 mV).} 2400 1380 0 0 0.2 0.2 {}
+T {see equal drain voltages (systematic offset under 0.1 mV).} 2400 1380 0 0 0.2 0.2 {}
 T {--------------------
   Class-AB control
 --------------------} 40 1540 0 0 0.3 0.3 {}
