@@ -35,10 +35,10 @@ amplifier's share of the 4 mA quiescent limit, and the offset limit
 +---------------------+------+-------+-------+--------+-------+--------+
 | Figure              | Unit | Mean  | Sigma | Worst  | Limit | Status |
 +=====================+======+=======+=======+========+=======+========+
-| Idle current        | mA   | 2.491 | 0.196 | 2.973  | 3.3   | met    |
+| Idle current        | mA   | 2.489 | 0.195 | 2.966  | 3.3   | met    |
 +---------------------+------+-------+-------+--------+-------+--------+
-| Offset, VOUT - VENV | mV   | 1.093 | 5.648 | 11.664 | 10    | missed |
+| Offset, VOUT - VENV | mV   | 0.572 | 5.369 | 10.719 | 10    | missed |
 +---------------------+------+-------+-------+--------+-------+--------+
 
 Run: ``make la_mismatch`` (bench ``la_mismatch``, schematic netlists,
-30 samples at tt) on commit 3cbc631.
+30 samples at tt) on commit d69db6b.
