@@ -14,7 +14,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magi
 LAYOUTS    := $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%_merged.spice)
 PICTURES   := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlists layout pictures rtl sim la_mismatch crossed_la check test results crossed clean
+.PHONY: all netlists layout pictures rtl sim la_mismatch check test results crossed clean
 
 all: netlists layout rtl
 
@@ -81,12 +81,6 @@ la_mismatch: all
 	-signoff sim signoff/ermtrack.toml la_mismatch --corner tt --samples 30 --out $(BUILD)/la_mismatch
 	$(PYTHON) -m measure.mismatch_table $(BUILD)/la_mismatch/spec/values.csv doc/la_mismatch.rst
 
-# The configuration sits below signoff/ so that check leaves it out.
-CROSSED := ss_hot,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high
-
-crossed_la: all
-	signoff sim signoff/crossed/crossed_la.toml la_loop la_slew --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed_la
-
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
@@ -111,17 +105,19 @@ check: all test
 # Crossed corners, outside CI
 # ----------------------------------------------------------------------
 # Each block's shortest bench once at the crossings of process,
-# temperature, supply and passives. doc/crossed.rst is written from the
-# runs' output, failures included.
-CROSSED_CONFIG  := signoff/crossed/ermtrack_crossed.toml
-CROSSED_CORNERS := ss_hot ff_cold_low ss_passives_low ff_passives_high
-CROSSED_BENCHES := bias_start la_loop
+# temperature, supply and passives. The configuration sits below signoff/
+# so that check leaves it out. doc/crossed.rst is written from the runs'
+# output, failures included.
+CROSSED_CONFIG  := signoff/crossed/crossed.toml
+CROSSED_CORNERS := ss_hot ff_cold_low ss_cold_rc_low ff_hot_rc_high
+CROSSED_BENCHES := bias_start precharge la_loop la_slew
 
 crossed: all
 	@mkdir -p $(BUILD)/crossed
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  echo "== $$bench $$corner"; \
-	  signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 2>&1 | grep -v '^Not a sign-off'; \
+	  signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/crossed/run 2>&1 | grep -v '^Not a sign-off'; \
 	done; done > $(BUILD)/crossed/runs.txt
 	$(PYTHON) -m measure.crossed $(BUILD)/crossed/runs.txt doc/crossed.rst
 

@@ -13,8 +13,8 @@ the cells were designed and are not kept in the repository. Notes 1.13
 and 1.14 and section 2 take their figures from the whole-modulator
 benches in ``benches/`` at tt, run with ``signoff sim`` on the schematic,
 and from the time-step model of the loop used in review (design review,
-section 3). Notes 1.15 to 1.17 come from the ``precharge`` and ``wake``
-benches on the schematic.
+section 3). Notes 1.15 to 1.23 come from the ``precharge``, ``wake``,
+``quiescent``, ``la_slew`` and ``la_loop`` benches on the schematic.
 
 1. Circuits
 ===========
@@ -60,7 +60,8 @@ mirror's input branch and 40 kohm divider legs bring it to 0.3 mV.
 -------------
 The first ``gdrv`` gave 6.5 ns of dead time, from MOS load capacitors and
 L = 2 um devices in the delay chains. Removing the loads and using
-L = 1 um gives 2.3 to 2.65 ns at all three corners.
+L = 1 um gave 2.3 to 2.65 ns at all three corners on the schematic. Note
+3.5 gives the drawn driver's figures.
 
 1.7 Level-shifter leakage
 -------------------------
@@ -148,6 +149,45 @@ At 250 mA the bridge reads CF plus about 30 mV across the pins and the
 ESR. When the current stops that drop goes, and B and DONE pulse once or
 twice within about 20 ns. The final CF is still within 1.1 %. This is not
 fixed.
+
+1.18 Overshoot at wake-up
+-------------------------
+VOUT reached 1.74 V on a 1.5 V target (16 %) when the amplifier was
+enabled, and 25 % at 0.6 V. The switched input dividers left the target
+node at VENV while disabled, and at enable VOUT followed twice that node
+as it decayed over some 40 ns. The dividers now have no switch.
+
+1.19 Unloaded wake-up started the switcher
+------------------------------------------
+With the faster amplifier, charging 100 pF alone took more than the
+4 mA of the window, so H fired and the switcher idled at about 1 MHz in
+the quiescent bench, which read 6.6 mA. The PMOS bias came up some 60 ns
+after the NMOS bias while the target was already rising. The target is
+held low until the PMOS bias is up.
+
+1.20 Class-AB current spread
+----------------------------
+The output stage's idle current goes roughly as the square of the stack
+currents over the floating pair's, and those were set by small reference
+devices (4/1 and 12/1) and an L = 0.5 um floating pair. The references
+are L = 2 um, the floating pair and its replicas L = 1 um.
+
+1.21 Slew limited by the fold
+-----------------------------
+The gate drive of the output stage is the smaller of the tail and the
+fold sink current, 142 uA at ss_cold, which slewed VOUT at 19 V/us down.
+Tail and sink are now equal at 400 uA.
+
+1.22 Offset after the rescale
+-----------------------------
+The rescaled amplifier had 11.8 mV of systematic offset at ff_hot, with
+the cascode node 0.5 V below the output gate. M9 and M10 are sized so the
+two sit together.
+
+1.23 Phase margin with the larger tail
+--------------------------------------
+The larger tail took the phase margin to 44.6 deg. The Miller capacitors
+are now 27 um square (note 1.3 gave 25 um).
 
 2. Simulation
 =============

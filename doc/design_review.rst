@@ -154,8 +154,11 @@ and the run or test that covers it.
      - VOUT overshoots 16 % at 1.5 V and 25 % at 0.6 V when the amplifier
        is enabled.
      - high
-     - FR2_FIX
-     - ``wake``: row ``wake_overshoot`` (at most 5 %) at every corner and
+     - The switched input dividers left the amplifier's target node at VENV
+       while disabled, so at enable VOUT followed twice that node as it
+       decayed. The dividers now stay connected, and the target is held
+       low until the PMOS bias is up.
+     - ``wake``: row ``wakeup_overshoot`` (at most 5 %) at every corner and
        level.
    * - FR-3
      - On the two-tone envelope at tt the whole circuit stops with
@@ -194,9 +197,14 @@ and the run or test that covers it.
      - ``quiescent_mismatch`` reads 6.75 mA; the class-AB loop devices of
        L = 0.5 um do not match.
      - high
-     - FR6_FIX
-     - ``quiescent_mismatch``; ``make la_mismatch`` (recorded in
-       ``doc/la_mismatch.rst``).
+     - The floating pair and its replicas are L = 1 um, the stack diodes two
+       output fingers each, and the bias references L = 2 um. ``make
+       la_mismatch`` (30 samples, schematic) gives an idle current of
+       2.49 mA mean, sigma 0.195 mA, worst 2.97 mA (first cut: sigma
+       0.36 mA, worst 3.65 mA).
+     - ``quiescent_mismatch``, ``la_quiescent_mismatch`` and
+       ``la_offset_mismatch`` (8 samples); ``make la_mismatch`` (30
+       samples, recorded in ``doc/la_mismatch.rst``).
    * - FR-7
      - ``sleep`` holds EN low from power-on, so the states left by a
        burst are never seen.
@@ -208,7 +216,10 @@ and the run or test that covers it.
      - ``la_loop`` leaves out the VOUT pin and the inductor and holds ISNS
        with an ideal source; ``bias_start`` loads the bias with diodes.
      - medium
-     - FR8_FIX
+     - ``la_loop`` has the VOUT pin, the 47 uH inductor with its DCR and Q to
+       an LX held through 2.4 ohm, and ``hcomp`` on ISNS. ``bias_start``
+       loads the bias with the input branches of ``la``, ``hcomp`` and
+       ``fcpre``.
      - ``la_phase_margin``, ``la_gain_margin``, ``bias_startup``,
        ``bias_startup_ramp``.
    * - FR-9
@@ -223,14 +234,22 @@ and the run or test that covers it.
      - The whole sign-off took 96 core-minutes, ``track`` 6.2 minutes a
        run, before the extracted stage, the model and the flow.
      - medium
-     - FR10_FIX
+     - Accepted time points were counted in a ``track`` record: about
+       2,200 per us while quiet (the 50 MHz clock) and 17,000 per us while
+       tracking, so the commutations take the time. The ``track`` records
+       now end at 3.45 us and ``ripple`` at 4 us. A ``track`` run with the
+       drawn stage still takes far more than 4 minutes of CPU, which is
+       listed in ``signoff/pending``.
      - ``.ci/run`` prints the CPU time of every sign-off run and the
        total against 150 core-minutes.
    * - FR-11
      - The amplifier slews 29.5 V/us down at tt and 19.1 V/us at ss_cold
        against the sine's 28.3 V/us.
      - high
-     - FR11_FIX
+     - The tail and fold sinks are equal at 400 uA, and the floating pair
+       carries 200 uA. ``la_slew`` (schematic) gives 67.8 and 76.2 V/us
+       up and down at tt, 38.6 and 45.6 at ss_cold, 90.5 and 85.8 at
+       ff_hot.
      - ``la_slew``: rows ``la_slew_rise`` and ``la_slew_fall`` (at least
        37 V/us) at every corner.
    * - FR-12

@@ -17,7 +17,7 @@ Each block's shortest bench was run once with ``signoff sim`` on the
 schematic at corners that cross process, temperature, supply and the
 passives within the specification's ranges. These corners are not part
 of the sign-off. The corners are defined in
-``signoff/crossed/ermtrack_crossed.toml``.
+``signoff/crossed/crossed.toml``.
 
 .. list-table::
    :header-rows: 1

@@ -145,33 +145,41 @@ short the package model of the ground pin.
 
 ## 5. Use
 
-Two commands cover the work:
+The following commands cover the work.
 
-| Command      | Does                                                                                  |
-|--------------|---------------------------------------------------------------------------------------|
-| `make sim`   | builds the netlists and the controller, runs the whole modulator on the envelope at tt, and writes `doc/track_tt.png` |
-| `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| Command            | Does                                                                                  |
+|--------------------|---------------------------------------------------------------------------------------|
+| `make all`         | builds the netlists, draws and extracts `pstage` and `gdrv`, and compiles the controller |
+| `make sim`         | runs the whole modulator on the envelope at tt and writes `doc/track_tt.png`           |
+| `make check`       | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and the sign-off's CPU time |
+| `make la_mismatch` | runs the amplifier alone on 30 mismatch samples and writes `doc/la_mismatch.rst`       |
+| `make crossed`     | runs each block's shortest bench at the crossed corners and writes `doc/crossed.rst`   |
+| `make pictures`    | draws `doc/pstage_layout.png` and `doc/gdrv_layout.png` from the layouts               |
+| `make results`     | writes the results table above from the last `signoff run` of `signoff/ermtrack.toml` |
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`).
 It runs the benches at the corners and with mismatch, and holds each figure to the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
 
-The tools used are ngspice (with d_cosim and Icarus), xschem, Icarus Verilog,
-Python 3 with numpy, matplotlib and pytest, and the SKY130 PDK under `$PDK_ROOT`.
-`.ci/run` installs the Python packages and runs `make check` on a clean clone.
+The tools used are ngspice (with d_cosim and Icarus), xschem, Magic, KLayout,
+Icarus Verilog, Python 3 with numpy, matplotlib and pytest, and the SKY130 PDK
+under `$PDK_ROOT`. `.ci/run` installs the Python packages and GNU time and runs
+`make check` on a clean clone.
 
 ## 6. Layout of the repository
 
 | Folder     | Contents                                                           |
 |------------|--------------------------------------------------------------------|
 | `xschem/`  | leaf cells: la, isense, hcomp, lshift, gdrv, pstage, fcpre, bias   |
+| `layout/`  | Magic scripts that draw `pstage` and `gdrv`, and their merged extraction |
 | `spice/`   | `etm_core` (analog blocks wired) and `etm_top` (with the controller) |
 | `rtl/`     | the controller in SystemVerilog                                    |
 | `benches/` | ngspice decks run by the sign-off tool, and the board model        |
 | `measure/` | Python measurements that the benches call, with tests in `tests/`  |
-| `signoff/` | the configuration, the locked limits and the pending list          |
-| `doc/`     | plan review, design notes and plots                                |
+| `signoff/` | the configurations, the locked limits and the pending list; `crossed/` holds the crossed corners, which CI does not run |
+| `tests/`   | tests of the measurements, their cases and the planted faults      |
+| `doc/`     | plan review, design notes, mismatch and crossed-corner pages, plots |
 
 ![VOUT against the envelope at tt](doc/track_tt.png)
 
