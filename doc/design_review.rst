@@ -396,7 +396,11 @@ model (figures below) and not reviewed again.
      - Built form. With a proportional shift alone the loop model leaves
        the inductor 11 to 13 % below the load at ss_cold once settled.
      - medium
-     - SS_COLD_DISPOSITION
+     - Not fixed. The mean's weight is 1.5 times VOUT's (75 kohm
+       against 50 kohm of degeneration), which brings the whole circuit
+       to 1.8 % at tt and 0.4 % at ff_hot, while ss_cold overshoots to
+       9 % above the load. An integral term is not built; the row stands
+       in ``signoff/pending``.
      - ``il_error`` at ss_cold.
    * - CR-16
      - ``il_drift`` on the two-tone compared a window that held the step

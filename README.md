@@ -74,10 +74,13 @@ VIN opens pair A one clock period ahead of pair B.
 
 ## 3. Results
 
-The table below gives every row of the locked specification. Figures come from
-the schematic (xschem netlists with junction areas and estimated wire loads, the
-controller cosimulated), from the run named under the table. "Pending" rows stand
-in `signoff/pending` with their reason.
+The table below gives every row of the locked specification and the rows of the
+project's own. Figures come from the run named under the table. `pstage` and
+`gdrv` are simulated as their extracted layouts (C only, the switch fingers of
+`pstage` merged), every other block as its schematic (xschem netlists with junction
+areas and estimated wire loads), and the controller is cosimulated. A row's status
+is the sign-off's own, and "pending" rows stand in `signoff/pending` with their
+reason.
 
 <!-- results: made by measure/results_table.py -->
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Status |
@@ -116,11 +119,36 @@ in `signoff/pending` with their reason.
 Run: schematic netlists, `signoff run signoff/ermtrack.toml` of 2026-12-20 on commit 763d53d, 34 minutes on 8 cores; the mismatch column is the worst of the fixed-seed samples at tt.
 <!-- end of results -->
 
-At ss_cold the precharge stops with CF at 64 % of VIN/2, which accounts for the
-misses of that corner. Every missed row and every part not built yet (the averaged
-model, the controller's own bench, reset test and flow, the layout and the planted
-faults) stands in `signoff/pending` with its reason. A `track` run takes about
-16 minutes on one core, over the 5 minutes planned for a whole-circuit run.
+Every locked row of the modulator's function is now met at all three corners on
+this run: tracking 16.6 to 29.3 mV (at most 40) with 4.0 to 6.9 ns of delay,
+wake-up in 0.90 to 1.29 us with CF within 5 %, and CF within 1.4 to 3.1 % of VIN/2
+while tracking. Three rows are still missed and stand in `signoff/pending` with
+their attempts. Ripple reaches 22.7 to 28.2 mV at ff_hot, where the first cut met
+it with 15.3 mV, and two of the eight wake-up samples at tt and 0.8 V stay
+outside 5 % in the first balance swaps. The switcher's share of the load's mean
+current (rows `il_error` and `il_drift` of the project's own) is within 2 % at tt
+and ff_hot and overshoots by 9 % at ss_cold. The sign-off took 427 core-minutes
+against the 150 planned, and a whole-circuit run with the drawn stage takes 10 to
+16 minutes of CPU.
+
+The flying capacitor is 56 nF (20 mohm ESR, 0.4 nH ESL, scaled by the corner's
+`cfscale`). The largest value that keeps the precharge inside the wake-up row is
+estimated at about 105 nF at ss_cold, by scaling the `precharge` bench's 0.41 us to
+its 0.8 us row. The smallest that keeps `fc_balance_dc` within 10 % is estimated at
+19 nF from the `ripple` run at ss_cold and 2.4 V (4.78 % at 56 nF), or 37 nF if the
+balance loop's latency on silicon is 75 ns rather than the 30 to 40 ns seen in the
+cosimulation. Neither bound was swept in the whole circuit.
+
+The drawn power stage and its drivers pass their own sign-off (`signoff/pstage.toml`,
+`signoff/gdrv.toml`): zero DRC errors in KLayout and Magic, an LVS match, the
+largest on-resistance at 60 mA of 1.154 ohm at tt, 1.320 ohm at ss_cold and
+1.178 ohm at ff_hot (C-only extraction, so no metal resistance), and dead times of
+2.13 to 3.66 ns over the corners. The stage covers 277,078 um2 and one driver
+25,565 um2.
+
+![Drawn power stage](doc/pstage_layout.png)
+
+![Drawn gate driver](doc/gdrv_layout.png)
 
 ## 4. Pins
 
@@ -183,5 +211,6 @@ under `$PDK_ROOT`. `.ci/run` installs the Python packages and GNU time and runs
 
 ![VOUT against the envelope at tt](doc/track_tt.png)
 
-The plot is made by `make sim` (`measure/plot_track.py`) from the schematic run of
-the `track` bench at tt.
+The plot is made by `measure/plot_track.py` from the `track` run at tt of the
+sign-off named under the results table, with the extracted stage and drivers
+(`make sim` makes it again from a run of its own).
