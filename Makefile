@@ -96,7 +96,7 @@ check: all test
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	echo "---- sign-off CPU time ----"; \
-	awk '{ cpu += $$2 + $$3; wall += $$4; printf "%-28s %8.1f core-min %6.1f min\n", $$1, ($$2 + $$3) / 60, $$4 / 60 } \
+	awk '$$2 ~ /^[0-9.]+$$/ { cpu += $$2 + $$3; wall += $$4; printf "%-28s %8.1f core-min %6.1f min\n", $$1, ($$2 + $$3) / 60, $$4 / 60 } \
 	     END { printf "%-28s %8.1f core-min %6.1f min (budget 150 core-min)\n", "total", cpu / 60, wall / 60 }' \
 	  $(BUILD)/signoff_cpu.txt; \
 	exit $$status
