@@ -164,9 +164,10 @@ module etm_ctrl #(
     // Level select
     // ------------------------------------------------------------------
     // L moves a pair only at a clock edge, and only when H did not change
-    // in the period before it and no balance swap is under way or starts. For one period after an L move the decode
-    // takes H as sampled at that edge. Two pairs therefore never move less
-    // than one clock period apart, so their hard commutations never overlap.
+    // in the period before it and no balance swap is under way or starts.
+    // For one period after an L move the decode takes H as sampled at that
+    // edge. Two pairs therefore never move less than one clock period
+    // apart, so their hard commutations never overlap.
     logic level, level_q, h_q;
     logic middle_q;
     logic phase_held;
