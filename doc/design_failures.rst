@@ -301,3 +301,27 @@ Magic's flat extraction of ``pstage`` holds 2,151 devices, one for each
 finger, and the whole-circuit ``track`` run did not finish in 20 minutes
 with it. The merged C-only extraction (116 devices, all of Magic's
 capacitance) is named as the cell's ``extracted`` netlist.
+
+4. Controller
+=============
+
+The figures of this section come from ``ctrl_bench`` in Icarus, with
+the controller against its reference model.
+
+4.1 Stale SB in SHUTDOWN
+------------------------
+A burst that left TRACK from (1, 1) set the register that holds SB for
+the first period of SHUTDOWN, and nothing cleared it. A later burst
+whose EN fell in WAKE or IDLE then asserted SB for one period in
+SHUTDOWN, which takes LX to CF instead of holding it at ground. The
+register is now cleared on every entry to SHUTDOWN from WAKE or IDLE.
+
+4.2 H glitch between clock edges
+--------------------------------
+The level moved when H at a clock edge equalled H at the edge before,
+so an H pulse that returned between two edges went unseen. The bench
+found level moves 0.6 to 13 ns after a pair move from such a pulse
+(design review, case CR-12). Two flops toggled by the rise and the fall
+of H now mark every H edge, and the level waits for a period without
+one. Two whole H pulses within one 20 ns period would still pass, which
+the comparator's 10 ns delay and its hysteresis rule out.

@@ -44,15 +44,22 @@ module etm_ctrl #(
     // Clock gate
     // ------------------------------------------------------------------
     // EN opens the gate asynchronously, so no flop toggles while asleep.
+    // A flow that defines OPENROAD_CLKGATE maps the gate onto the kit's
+    // clock-gating cell, which holds the same latch and AND.
     logic awake;
-    logic clock_enable;
     logic gclk;
+
+`ifdef OPENROAD_CLKGATE
+    OPENROAD_CLKGATE clock_gate (.CK(clk), .E(en | awake), .GCK(gclk));
+`else
+    logic clock_enable;
 
     always_latch begin
         if (!clk) clock_enable = en | awake;
     end
 
     assign gclk = clk & clock_enable;
+`endif
 
     // ------------------------------------------------------------------
     // Synchronisers
@@ -115,8 +122,9 @@ module etm_ctrl #(
                     count <= count + 8'd1;
                     if (rdy_s) precharging <= 1'b1;
                     if (!en_s) begin
-                        state <= SHUTDOWN;
-                        count <= '0;
+                        state    <= SHUTDOWN;
+                        count    <= '0;
+                        from_top <= 1'b0;
                     end else if ((precharging && done_s) || count >= WAKE_TIMEOUT) begin
                         state       <= IDLE;
                         precharging <= 1'b0;
@@ -126,8 +134,9 @@ module etm_ctrl #(
                 IDLE: begin
                     awake <= 1'b1;
                     if (!en_s) begin
-                        state <= SHUTDOWN;
-                        count <= '0;
+                        state    <= SHUTDOWN;
+                        count    <= '0;
+                        from_top <= 1'b0;
                     end else if (h_s) begin
                         state <= TRACK;
                     end
@@ -168,24 +177,45 @@ module etm_ctrl #(
     // For one period after an L move the decode takes H as sampled at that
     // edge. Two pairs therefore never move less than one clock period
     // apart, so their hard commutations never overlap.
+    //
+    // A sample of H misses a glitch that returns before the next edge, so
+    // two flops toggled by H's own edges mark every rise and every fall.
+    // Two whole H pulses inside one clock period would still pass unseen.
+    logic h_rise_toggle, h_fall_toggle;
+    logic [1:0] h_toggles_q;
+
+    always_ff @(posedge h or negedge rst_n) begin
+        if (!rst_n) h_rise_toggle <= 1'b0;
+        else        h_rise_toggle <= ~h_rise_toggle;
+    end
+
+    always_ff @(negedge h or negedge rst_n) begin
+        if (!rst_n) h_fall_toggle <= 1'b0;
+        else        h_fall_toggle <= ~h_fall_toggle;
+    end
+
     logic level, level_q, h_q;
     logic middle_q;
     logic phase_held;
     logic swapping;
     logic [3:0] swap_count;
 
+    wire h_quiet = h == h_q && {h_rise_toggle, h_fall_toggle} == h_toggles_q;
+
     wire swap_wanted = middle_q && !swapping &&
                        ((!phase_held && bhi_s) || (phase_held && blo_s));
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
-            level   <= 1'b0;
-            level_q <= 1'b0;
-            h_q     <= 1'b0;
+            level       <= 1'b0;
+            level_q     <= 1'b0;
+            h_q         <= 1'b0;
+            h_toggles_q <= '0;
         end else begin
-            if (h == h_q && !swapping && !(swap_wanted && state == TRACK)) level <= l;
-            level_q <= level;
-            h_q     <= h;
+            if (h_quiet && !swapping && !(swap_wanted && state == TRACK)) level <= l;
+            level_q     <= level;
+            h_q         <= h;
+            h_toggles_q <= {h_rise_toggle, h_fall_toggle};
         end
     end
 
