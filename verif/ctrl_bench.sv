@@ -108,7 +108,11 @@ module ctrl_bench;
     logic analog_on;
     assign analog_on = biasen === 1'b1;
 
+    // At most one H glitch falls in a clock period, as the comparator's
+    // delay and hysteresis allow.
     logic h_held_low = 1'b0;
+    int   h_wait;
+    logic h_glitched = 1'b0;
 
     initial begin : h_source
         forever begin
@@ -116,13 +120,17 @@ module ctrl_bench;
                 h = 1'b0;
                 wait (analog_on && !h_held_low);
             end
-            cycles_then_phase(H_STREAM, pick(H_STREAM, 0, 9) < 2 ? pick(H_STREAM, 0, 1) : pick(H_STREAM, 2, 25));
+            h_wait = pick(H_STREAM, 0, 9) < 2 ? pick(H_STREAM, 0, 1) : pick(H_STREAM, 2, 25);
+            if (h_glitched && h_wait == 0) h_wait = 1;
+            cycles_then_phase(H_STREAM, h_wait);
+            h_glitched = 1'b0;
             if (!analog_on || h_held_low) continue;
             if (pick(H_STREAM, 0, 9) < 2) begin
                 h = ~h;
                 #(0.2 + 0.1 * pick(H_STREAM, 0, 48));
                 h = ~h;
                 h_glitches++;
+                h_glitched = 1'b1;
             end else begin
                 h = ~h;
             end
