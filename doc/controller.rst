@@ -166,7 +166,7 @@ counts once in ``checks``, and each that fails once in ``failures``.
        and L, 100 clock edges checked asleep
 
 The run gave the results below (RTL in Icarus, ``signoff sim
-signoff/ermtrack.toml ctrl_bench --corner tt --samples 0``, 4.5 s of
+signoff/ermtrack.toml ctrl_bench --corner tt --samples 0``, 6 s of
 CPU).
 
 .. list-table::
@@ -178,27 +178,27 @@ CPU).
    * - failures
      - 0
    * - checks
-     - 291,049
+     - 255,810
    * - Simulated time
-     - 622.67 us (31,134 clock periods)
+     - 548.97 us (27,448 clock periods)
    * - Visits of SLEEP, WAKE, IDLE, TRACK, SHUTDOWN
-     - 80, 80, 69, 58, 80
+     - 80, 80, 69, 57, 80
    * - Completed balance swaps at level 0 and at level 1
-     - 153, 169
+     - 146, 116
    * - EN toggles inside WAKE and inside SHUTDOWN
-     - 13, 98
+     - 16, 100
    * - Wake-ups without RDY or DONE, and with DONE before RDY
-     - 38, 13
+     - 30, 14
    * - Glitches on H and on L
-     - 491, 270
+     - 450, 243
    * - Clock edges checked asleep
-     - 1,644
+     - 1,622
 
 The first run of the bench failed on the controller as it then stood,
-with 62 failures from two faults. An SB held over from a burst that
+with 60 failures from two faults. An SB held over from a burst that
 ended at (1, 1) showed for one period in a later SHUTDOWN entered from
-WAKE or IDLE, and the level moved 0.6 to 13 ns after a pair move made
-by an H glitch. Both are fixed (design notes, section 4).
+WAKE or IDLE, and the level moved 2 to 9 ns after a pair move made by
+an H glitch. Both are fixed (design notes, section 4).
 
 2.2 Reset test
 --------------
@@ -219,7 +219,7 @@ unknown state as zeros in Icarus. The run gave ``unknown_outputs = 0``
 ``tests/faults/swap_no_pass_through.patch`` drops the pass-through level
 from the switch decode, so the held phase flips straight from (1, 0) to
 (0, 1). With the patch applied to a copy of the tree, ``ctrl_bench``
-gave 2,034 failures, among them SA and SB changing together and swaps
+gave 1,643 failures, among them SA and SB changing together and swaps
 without the pass-through level, against 0 on the clean tree. The check
 was made with ``signoff sim`` on the copy, not through the sign-off's
 fault run.

@@ -320,7 +320,7 @@ register is now cleared on every entry to SHUTDOWN from WAKE or IDLE.
 --------------------------------
 The level moved when H at a clock edge equalled H at the edge before,
 so an H pulse that returned between two edges went unseen. The bench
-found level moves 0.6 to 13 ns after a pair move from such a pulse
+found level moves 2 to 9 ns after a pair move from such a pulse
 (design review, case CR-12). Two flops toggled by the rise and the fall
 of H now mark every H edge, and the level waits for a period without
 one. Two whole H pulses within one 20 ns period would still pass, which

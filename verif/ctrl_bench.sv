@@ -71,8 +71,7 @@ module ctrl_bench;
             FLAG_STREAM: value = $random(seed_flags);
             default:     value = $random(seed_main);
         endcase
-        if (value < 0) value = -value;
-        return low + value % (high - low + 1);
+        return low + (value & 32'h7fff_ffff) % (high - low + 1);
     endfunction
 
     // An offset into the clock period, never on an edge.
