@@ -52,15 +52,15 @@ unused state code goes to SHUTDOWN.
      - 0
      - 0
      - 0
-     - DONE seen while PRE is asserted, or 76 clock periods (1.52 us);
-       EN low goes to SHUTDOWN
+     - DONE seen while PRE is asserted, or 76 clock periods (1.52 us).
+       EN low goes to SHUTDOWN.
    * - IDLE
      - 1
      - 0
      - 1
      - 0
      - 1
-     - first H; EN low goes to SHUTDOWN
+     - First H. EN low goes to SHUTDOWN.
    * - TRACK
      - 1
      - 0
@@ -178,13 +178,13 @@ CPU).
    * - failures
      - 0
    * - checks
-     - 255,810
+     - 255,562
    * - Simulated time
      - 548.97 us (27,448 clock periods)
    * - Visits of SLEEP, WAKE, IDLE, TRACK, SHUTDOWN
      - 80, 80, 69, 57, 80
    * - Completed balance swaps at level 0 and at level 1
-     - 146, 116
+     - 143, 104
    * - EN toggles inside WAKE and inside SHUTDOWN
      - 16, 100
    * - Wake-ups without RDY or DONE, and with DONE before RDY
@@ -194,8 +194,9 @@ CPU).
    * - Clock edges checked asleep
      - 1,622
 
-The first run of the bench failed on the controller as it then stood,
-with 60 failures from two faults. An SB held over from a burst that
+The bench failed on the controller as it stood before this work, with
+54 failures from two faults (the same run, the asleep check without
+the H edge flops, which that form lacked). An SB held over from a burst that
 ended at (1, 1) showed for one period in a later SHUTDOWN entered from
 WAKE or IDLE, and the level moved 2 to 9 ns after a pair move made by
 an H glitch. Both are fixed (design notes, section 4).
@@ -219,7 +220,7 @@ unknown state as zeros in Icarus. The run gave ``unknown_outputs = 0``
 ``tests/faults/swap_no_pass_through.patch`` drops the pass-through level
 from the switch decode, so the held phase flips straight from (1, 0) to
 (0, 1). With the patch applied to a copy of the tree, ``ctrl_bench``
-gave 1,643 failures, among them SA and SB changing together and swaps
+gave 1,541 failures, among them SA and SB changing together and swaps
 without the pass-through level, against 0 on the clean tree. The check
 was made with ``signoff sim`` on the copy, not through the sign-off's
 fault run.
@@ -252,13 +253,13 @@ The results are given in the following table.
    * - Figure
      - Value
    * - drc_violations (router and KLayout)
-     - 0 (0 and 0)
+     - 0 (0 from the router, 0 from KLayout)
    * - antenna_violations
      - 0
    * - setup_slack_ns, worst corner
-     - 0.333 ns (slow); 2.103 ns at fast
+     - 0.333 ns at slow, 2.103 ns at fast
    * - hold_slack_ns, worst corner
-     - 0.099 ns (fast); 0.742 ns at slow
+     - 0.099 ns at fast, 0.742 ns at slow
    * - derate_pct
      - 5
    * - Standard cells, without fill and taps

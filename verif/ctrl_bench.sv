@@ -112,6 +112,15 @@ module ctrl_bench;
     logic h_held_low = 1'b0;
     int   h_wait;
     logic h_glitched = 1'b0;
+    logic h_before_glitch;
+
+    // The comparators' outputs fall 1 ns after their bias goes, which is
+    // before the clock gate closes. BIASEN is read again then, because the
+    // decode's default assignments make zero-width pulses on it.
+    always @(negedge analog_on) begin
+        #(1.0);
+        if (!analog_on) {h, l, b, bhi, blo} = '0;
+    end
 
     initial begin : h_source
         forever begin
@@ -125,9 +134,10 @@ module ctrl_bench;
             h_glitched = 1'b0;
             if (!analog_on || h_held_low) continue;
             if (pick(H_STREAM, 0, 9) < 2) begin
-                h = ~h;
+                h_before_glitch = h;
+                h = ~h_before_glitch;
                 #(0.2 + 0.1 * pick(H_STREAM, 0, 48));
-                h = ~h;
+                h = h_before_glitch && analog_on;
                 h_glitches++;
                 h_glitched = 1'b1;
             end else begin
@@ -147,7 +157,7 @@ module ctrl_bench;
             if (pick(L_STREAM, 0, 9) < 3) begin
                 l = ~l;
                 #(0.2 + 0.1 * pick(L_STREAM, 0, 48));
-                l = ~l;
+                l = ~l && analog_on;
                 l_glitches++;
             end else begin
                 l = ~l;
@@ -452,6 +462,7 @@ module ctrl_bench;
         return {dut.state, dut.count, dut.precharging, dut.awake, dut.from_top,
                 dut.en_sync, dut.rdy_sync, dut.done_sync, dut.h_sync, dut.b_sync,
                 dut.bhi_sync, dut.blo_sync, dut.level, dut.level_q, dut.h_q,
+                dut.h_rise_toggle, dut.h_fall_toggle, dut.h_toggles_q,
                 dut.middle_q, dut.phase_held, dut.swapping, dut.swap_count};
     endfunction
 
