@@ -205,7 +205,7 @@ an H glitch. Both are fixed (design notes, section 4).
 --------------
 
 ``ctrl_reset`` (``verif/ctrl_reset.sv``) starts with every input unknown,
-asserts RST_N at a random phase, sets the inputs, and then runs a wake
+asserts RST_N between clock edges, sets the inputs, and then runs a wake
 and tracking with a second reset in the middle of tracking. Every output
 is sampled at both clock edges and 1 ps after every input and output
 change from 1 ns after the first reset. Each output that is ever unknown
@@ -213,6 +213,8 @@ counts once in ``unknown_outputs``. A register left unknown by reset
 counts once as well, because the decode's default branch shows an
 unknown state as zeros in Icarus. The run gave ``unknown_outputs = 0``
 (``signoff sim signoff/ermtrack.toml ctrl_reset --corner tt --samples 0``).
+A copy whose state register was left out of reset gave
+``unknown_outputs = 1``.
 
 2.3 Planted fault
 -----------------
