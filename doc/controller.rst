@@ -269,6 +269,13 @@ The results are given in the following table.
    * - H to SA at the slow corner, derated
      - 2.47 ns
 
+The same routed block was also timed by hand with ``flow/timing.tcl`` at
+three other cell corners of the kit. The fast corner at -40 C and 1.95 V
+gives 0.086 ns of hold slack, the slow corner at 100 C and 1.60 V
+0.544 ns of setup slack, and the typical corner 1.10 ns from H to SA
+with the derate, against the 1 ns that the loop-delay budget gives the
+controller. The port buffers take about 0.4 ns of it.
+
 The figures come from the routed layout (``signoff sim
 signoff/ermtrack.toml ctrl_flow --corner tt --samples 0``, 4.3 minutes of
 CPU with its child processes, 3.3 minutes of wall time). The worst setup
