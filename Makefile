@@ -8,6 +8,8 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD      := build
 NETLISTS   := $(CELLS:%=$(BUILD)/spice/%.spice)
 CONTROLLER := $(BUILD)/rtl/etm_ctrl.vvp
+HD         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CTRL_CELLS := $(BUILD)/syn/etm_ctrl_cells.spice
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -22,7 +24,7 @@ netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
-rtl: $(CONTROLLER)
+rtl: $(CONTROLLER) $(CTRL_CELLS)
 
 # ----------------------------------------------------------------------
 # Leaf cells from xschem
@@ -64,6 +66,17 @@ doc/%_layout.png: $(BUILD)/layout/%.gds layout/snapshot.py
 $(CONTROLLER): rtl/etm_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------
+# Controller as the kit's cells, for the sleep and quiescent benches
+# ----------------------------------------------------------------------
+$(BUILD)/syn/etm_ctrl.v: rtl/etm_ctrl.sv syn/openroad_clkgate_hd.v syn/etm_ctrl.tcl
+	@mkdir -p $(@D)
+	LIBERTY=$(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib NETLIST=$@ TMPDIR=/tmp \
+	  yosys -c syn/etm_ctrl.tcl > $(@D)/yosys.log 2>&1 || { tail -20 $(@D)/yosys.log; exit 1; }
+
+$(CTRL_CELLS): $(BUILD)/syn/etm_ctrl.v syn/cells_to_spice.py
+	$(PYTHON) -m syn.cells_to_spice $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
 # ----------------------------------------------------------------------
 # Main simulation: the envelope at typical

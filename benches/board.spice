@@ -3,8 +3,8 @@
 * ======================================================================
 * Every pin reaches the die through 0.5 nH and 50 mohm. The inductor and
 * the flying capacitor are scaled by the corner's lscale and cfscale.
-
-.include $ROOT/spice/etm_top.spice
+* The deck includes the modulator it needs: spice/etm_top.spice with the
+* cosimulated controller, or spice/etm_top_cells.spice with its cells.
 
 .param lnom   = 47u
 .param ldcr   = 1

@@ -2,6 +2,7 @@
 * ======================================================================
 * quiescent.spice    quiescent current
 * ======================================================================
+.include $ROOT/spice/etm_top_cells.spice
 .include $ROOT/benches/board.spice
 
 * ----------------------------------------------------------------------

@@ -2,6 +2,7 @@
 * ======================================================================
 * ripple.spice    output ripple at vset
 * ======================================================================
+.include $ROOT/spice/etm_top.spice
 .include $ROOT/benches/board.spice
 
 * ----------------------------------------------------------------------

@@ -2,6 +2,7 @@
 * ======================================================================
 * track.spice    whole modulator on the envelope
 * ======================================================================
+.include $ROOT/spice/etm_top.spice
 .include $ROOT/benches/board.spice
 
 * ----------------------------------------------------------------------

@@ -2,6 +2,7 @@
 * ======================================================================
 * track_twotone.spice    whole modulator on a two-tone envelope
 * ======================================================================
+.include $ROOT/spice/etm_top.spice
 .include $ROOT/benches/board.spice
 
 * ----------------------------------------------------------------------

@@ -2,6 +2,7 @@
 * ======================================================================
 * wake.spice    wake-up from sleep
 * ======================================================================
+.include $ROOT/spice/etm_top.spice
 .include $ROOT/benches/board.spice
 
 .param cfstart = 0

@@ -1,0 +1,182 @@
+# ======================================================================
+# cells_to_spice.py    gate-level netlist to a transistor-level subcircuit
+# ======================================================================
+"""Write the synthesised controller as a SPICE subcircuit of the kit's cells.
+
+The kit's cell netlists are extracted from layout and give w and l as
+"650000u", which under the kit's scale of 1e-6 is 0.65 um. They are copied
+with plain numbers in microns, as the rest of the modulator is written,
+and each transistor gets the junction areas of a 0.29 um diffusion that
+the extracted cells leave out. Each net of the controller gets an
+estimated wire load.
+"""
+
+import argparse
+import re
+import sys
+
+CELL_PREFIX = "sky130_fd_sc_hd__"
+DIFFUSION_UM = 0.29
+WIRE_FF = 1.0
+WIRE_FF_PER_SINK = 0.5
+SUPPLY_PINS = {"VPWR": "VDD18", "VPB": "VDD18", "VGND": "VSS", "VNB": "VSS"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def spice_name(net):
+    name = net.strip().lstrip("\\").strip()
+    name = name.replace("[", "_").replace("]", "")
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def parse_verilog(text, top):
+    """Ports, instances and aliases of one flat module written by Yosys."""
+    body = re.search(r"\bmodule\s+%s\s*\((.*?)\);(.*?)\bendmodule" % re.escape(top), text, re.S)
+    if not body:
+        raise NetlistError("module %s not found" % top)
+    ports = [p.strip() for p in body.group(1).split(",") if p.strip()]
+    directions = {}
+    for kind, names in re.findall(r"\b(input|output)\s+(?:wire\s+)?([^;]+);", body.group(2)):
+        for name in names.split(","):
+            directions[name.strip()] = kind
+    missing = [p for p in ports if p not in directions]
+    if missing:
+        raise NetlistError("ports without direction: %s" % ", ".join(missing))
+
+    statements = [s.strip() for s in body.group(2).split(";") if s.strip()]
+    instances = []
+    aliases = []
+    for statement in statements:
+        if statement.startswith(("input", "output", "wire", "reg")):
+            continue
+        if statement.startswith("assign"):
+            match = re.fullmatch(r"assign\s+(\S+)\s*=\s*(\S+)", statement)
+            if not match or "'" in match.group(2):
+                raise NetlistError("unsupported assign: %s" % statement)
+            aliases.append((match.group(1), match.group(2)))
+            continue
+        match = re.fullmatch(r"(\S+)\s+(\S+)\s*\((.*)\)", statement, re.S)
+        if not match or not match.group(1).startswith(CELL_PREFIX):
+            raise NetlistError("unsupported statement: %s" % statement[:60])
+        pins = dict(re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", match.group(3)))
+        for pin, net in pins.items():
+            if not net or "'" in net:
+                raise NetlistError("pin %s of %s is open or constant" % (pin, match.group(2)))
+        instances.append((match.group(1), match.group(2), pins))
+    if not instances:
+        raise NetlistError("no cell instances in %s" % top)
+    return ports, directions, instances, aliases
+
+
+def parse_cells(text):
+    """Pin order and device lines of every cell in the kit's netlist."""
+    cells = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text, re.S | re.M):
+        cells[match.group(1)] = (match.group(2).split(), match.group(3).splitlines())
+    return cells
+
+
+def scale_device(line):
+    """A kit device line with w and l in microns and estimated junctions.
+
+    Values are plain numbers in microns and square microns, which the
+    kit's scale of 1e-6 takes to metres."""
+    fields = line.split()
+    values = {}
+    out = []
+    for field in fields:
+        match = re.fullmatch(r"(w|l)=([0-9.e+-]+)u", field)
+        if match:
+            microns = float(match.group(2)) * 1e-6
+            values[match.group(1)] = microns
+            out.append("%s=%.4g" % (match.group(1), microns))
+        else:
+            out.append(field)
+    if fields and fields[0][0] in "Xx" and "w" in values:
+        width = values["w"]
+        area = width * DIFFUSION_UM
+        perimeter = 2 * (width + DIFFUSION_UM)
+        out.append("ad=%.4g as=%.4g pd=%.4g ps=%.4g" % (area, area, perimeter, perimeter))
+    return " ".join(out)
+
+
+def write_spice(ports, directions, instances, aliases, cells, top):
+    # Net names after aliases
+    parent = {}
+
+    def find(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for left, right in aliases:
+        a, b = find(left), find(right)
+        if a != b:
+            # Ports keep their own name
+            if b in directions:
+                a, b = b, a
+            parent[b] = a
+
+    used = sorted({cell for cell, _, _ in instances})
+    unknown = [cell for cell in used if cell not in cells]
+    if unknown:
+        raise NetlistError("cells not in the kit's netlist: %s" % ", ".join(unknown))
+
+    lines = ["* Generated by syn/cells_to_spice.py from the Yosys netlist; do not edit", ""]
+    sinks = {}
+    for cell, name, pins in instances:
+        order = cells[cell][0]
+        nodes = []
+        for pin in order:
+            if pin in SUPPLY_PINS:
+                nodes.append(SUPPLY_PINS[pin])
+            elif pin in pins:
+                net = spice_name(find(pins[pin]))
+                nodes.append(net)
+                sinks[net] = sinks.get(net, 0) + 1
+            else:
+                raise NetlistError("pin %s of %s is not connected" % (pin, name))
+        lines.append("x%s %s %s" % (spice_name(name), " ".join(nodes), cell))
+
+    # Estimated wire loads
+    lines.append("")
+    for index, net in enumerate(sorted(sinks)):
+        lines.append("cw%d %s VSS %.2gf" % (index, net, WIRE_FF + WIRE_FF_PER_SINK * (sinks[net] - 1)))
+
+    port_nodes = [spice_name(p) for p in ports]
+    out = [".subckt %s %s VDD18 VSS" % (top + "_cells", " ".join(port_nodes))] + lines + [".ends", ""]
+    for cell in used:
+        order, body = cells[cell]
+        out.append(".subckt %s %s" % (cell, " ".join(order)))
+        out.extend(scale_device(line) for line in body if line.strip())
+        out.append(".ends")
+        out.append("")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("verilog")
+    parser.add_argument("cells")
+    parser.add_argument("output")
+    parser.add_argument("--top", default="etm_ctrl")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.verilog) as handle:
+            netlist = parse_verilog(handle.read(), args.top)
+        with open(args.cells) as handle:
+            cells = parse_cells(handle.read())
+        text = write_spice(*netlist, cells, args.top)
+    except (OSError, NetlistError) as error:
+        print("cells_to_spice: %s" % error, file=sys.stderr)
+        return 1
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
