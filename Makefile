@@ -14,7 +14,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magi
 LAYOUTS    := $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%_merged.spice)
 PICTURES   := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlists layout pictures rtl sim la_mismatch check test results crossed clean
+.PHONY: all netlists layout pictures rtl sim la_mismatch plots ripple_vout wake_tt check test results characteristics crossed clean
 
 all: netlists layout rtl
 
@@ -74,6 +74,43 @@ sim: all
 	$(PYTHON) -m measure.plot_track $(BUILD)/signoff/ermtrack.sim.track/spec/track/tt/track.dat doc/track_tt.png
 
 # ----------------------------------------------------------------------
+# Datasheet plots outside CI
+# ----------------------------------------------------------------------
+# doc/ripple_vout.png and doc/wake_tt.png are committed; these targets
+# make them again. Each point is a whole-modulator run of 10 to 16 minutes
+# of CPU, so PLOT_JOBS stays at 2 and the targets run one at a time.
+PLOT_JOBS   ?= 2
+PLOT_RUNS   := $(BUILD)/plots
+RIPPLE_VSET := 0.8,1.2,1.65,2.0,2.4
+WAKE_VSET   := 0.8,2.4
+WHOLE       := $(NETLISTS) $(LAYOUTS) $(CONTROLLER) benches/board.spice $(wildcard spice/*.spice) \
+               signoff/ermtrack.toml signoff/ermtrack.limits.toml
+
+plots: ripple_vout wake_tt
+
+.NOTPARALLEL: plots
+
+ripple_vout: doc/ripple_vout.png
+
+wake_tt: doc/wake_tt.png
+
+$(PLOT_RUNS)/ripple_vout/spec/values.csv: $(WHOLE) benches/ripple.spice measure/ripple.py
+	signoff sim signoff/ermtrack.toml ripple --corner tt --samples 0 --at vset=$(RIPPLE_VSET) \
+	  -j $(PLOT_JOBS) --out $(PLOT_RUNS)/ripple_vout
+
+doc/ripple_vout.png: $(PLOT_RUNS)/ripple_vout/spec/values.csv measure/plot_ripple.py measure/plotting.py
+	$(PYTHON) -m measure.plot_ripple $(PLOT_RUNS)/ripple_vout $@ --vset $(RIPPLE_VSET) \
+	  --run "make ripple_vout: bench ripple, corner tt, vset $(RIPPLE_VSET) V"
+
+$(PLOT_RUNS)/wake_tt/spec/values.csv: $(WHOLE) benches/wake.spice measure/wake.py
+	signoff sim signoff/ermtrack.toml wake --corner tt --samples 0 --at vset=$(WAKE_VSET) \
+	  -j $(PLOT_JOBS) --out $(PLOT_RUNS)/wake_tt
+
+doc/wake_tt.png: $(PLOT_RUNS)/wake_tt/spec/values.csv measure/plot_wake.py measure/plotting.py
+	$(PYTHON) -m measure.plot_wake $(PLOT_RUNS)/wake_tt $@ --vset $(WAKE_VSET) \
+	  --run "make wake_tt: bench wake, corner tt, vset $(WAKE_VSET) V"
+
+# ----------------------------------------------------------------------
 # Amplifier sweeps outside CI
 # ----------------------------------------------------------------------
 # doc/la_mismatch.rst is committed; this target makes it again, misses included.
@@ -121,9 +158,13 @@ crossed: all
 	done; done > $(BUILD)/crossed/runs.txt
 	$(PYTHON) -m measure.crossed $(BUILD)/crossed/runs.txt doc/crossed.rst
 
-# README results table from the last whole run of signoff/ermtrack.toml
+# README results table and the datasheet's characteristics page, from the
+# last whole run of signoff/ermtrack.toml; RUN names that run
 results:
 	$(PYTHON) -m measure.results_table $(BUILD)/signoff/ermtrack --run "$(RUN)"
+
+characteristics:
+	$(PYTHON) -m measure.results_table $(BUILD)/signoff/ermtrack --run "$(RUN)" --rst doc/characteristics.rst
 
 clean:
 	rm -rf $(BUILD)
