@@ -25,7 +25,7 @@ def main(argv=None):
         values = load_values(Path(args.run_folder) / "spec" / "values.csv")
         entries = values.get("ripple", [])
         points = sweep(entries, args.corner, "vset", wanted)
-        netlist = source(entries)
+        origin = source(args.run_folder, "ripple")
         ceiling = limit("ripple", "max")
     except (PlotError, ResultsError, ValueError) as error:
         print(f"plot_ripple: {error}", file=sys.stderr)
@@ -39,9 +39,9 @@ def main(argv=None):
     axis.set_ylim(0, max(ceiling, max(points.values())) * 1.2)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper left", fontsize=8)
-    axis.set_title(f"Output ripple against VOUT at {args.corner} ({netlist})", fontsize=10)
+    axis.set_title(f"Output ripple against VOUT, bench ripple at {args.corner}", fontsize=10)
     try:
-        save(figure, args.png, f"{args.run}. Netlist: {netlist}.")
+        save(figure, args.png, f"Transistor level, {origin}. Run: {args.run}.")
     except PlotError as error:
         print(f"plot_ripple: {error}", file=sys.stderr)
         return 1

@@ -53,7 +53,7 @@ def main(argv=None):
         values = load_values(Path(args.run_folder) / "spec" / "values.csv")
         entries = values.get("wakeup", [])
         settle = sweep(entries, args.corner, "vset", wanted)
-        netlist = source(entries)
+        origin = source(args.run_folder, "wake")
         ceiling = limit("wakeup", "max")
         records = {value: wake_record(run_folder(args.run_folder, args.corner, text) / "wake.dat")
                    for value, text in zip(wanted, texts)}
@@ -65,7 +65,7 @@ def main(argv=None):
     for colour, (value, record) in zip(COLOURS, records.items()):
         time = record["time"] * 1e6
         top.plot(time, record["output"], color=colour, linewidth=0.8,
-                 label=f"VOUT, vset {value:g} V: {settle[value]:.2f} us")
+                 label=f"VOUT, vset {value:g} V, settled in {settle[value]:.2f} us")
         top.plot(time, record["target"], color=colour, linewidth=0.6, linestyle=":")
         bottom.plot(time, record["cf"], color=colour, linewidth=0.8, label=f"V(CF), vset {value:g} V")
     first = next(iter(records.values()))
@@ -81,16 +81,16 @@ def main(argv=None):
         axis.axvline(0, color="tab:green", linewidth=0.6)
         axis.axvline(ceiling, color="tab:red", linestyle="--", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
-    top.text(ceiling, top.get_ylim()[1], f" limit {ceiling:g} us", color="tab:red", fontsize=7, va="top")
+    top.text(ceiling, top.get_ylim()[1] * 0.97, f" limit {ceiling:g} us", color="tab:red", fontsize=7, va="top")
     top.set_ylabel("VOUT / V")
     bottom.set_ylabel("V(CF) / V")
     bottom.set_xlabel("time from EN / us")
     top.legend(loc="lower right", fontsize=7)
     bottom.legend(loc="lower right", fontsize=7)
-    top.set_title(f"Wake-up from EN at {args.corner} ({netlist}); dotted: target, band: VIN/2 +-5 %",
+    top.set_title(f"Wake-up from EN, bench wake at {args.corner} (dotted: target, band: VIN/2 +-5 %)",
                   fontsize=9)
     try:
-        save(figure, args.png, f"{args.run}. Netlist: {netlist}.")
+        save(figure, args.png, f"Transistor level, {origin}. Run: {args.run}.")
     except PlotError as error:
         print(f"plot_wake: {error}", file=sys.stderr)
         return 1

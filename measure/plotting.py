@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from measure.results_table import SOURCES, ResultsError, load_rows  # noqa: E402
+from measure.results_table import ResultsError, bench_cells, load_rows, source_text  # noqa: E402
 
 LIMITS = "signoff/ermtrack.limits.toml"
 SIZE_INCH = (7.0, 4.5)
@@ -74,17 +74,15 @@ def sweep(entries, corner, parameter, wanted):
     return dict(sorted(points.items()))
 
 
-def source(entries):
-    """The netlist that a row's figures come from, as the datasheet names it."""
-    labels = {netlist for _, _, netlist in entries}
-    if not labels:
-        raise PlotError("no figures, so no netlist")
-    if len(labels) > 1:
-        raise PlotError(f"figures from different netlists: {', '.join(sorted(labels))}")
-    label = labels.pop()
-    if label not in SOURCES:
-        raise PlotError(f"unknown netlist {label!r}")
-    return SOURCES[label]
+def source(folder, bench):
+    """Where the figures of a bench's runs in a run folder come from."""
+    try:
+        cells = bench_cells(folder, bench)
+    except ResultsError as error:
+        raise PlotError(str(error)) from None
+    if cells is None:
+        raise PlotError(f"{folder}: no run of bench {bench} left its cells")
+    return source_text(*cells)
 
 
 def limit(row_name, bound, path=LIMITS):

@@ -10,6 +10,7 @@ its report.json, so the table judges nothing itself.
 import argparse
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -19,13 +20,6 @@ LIMITS = "signoff/ermtrack.limits.toml"
 CONFIG = "signoff/ermtrack.toml"
 BEGIN = "<!-- results: made by measure/results_table.py -->"
 END = "<!-- end of results -->"
-
-# netlist column of values.csv, as the datasheet names it
-SOURCES = {
-    "schematic": "schematic",
-    "extracted": "extracted",
-    "model":     "model",
-}
 
 
 class ResultsError(Exception):
@@ -156,7 +150,9 @@ its worst figure at each corner, the worst of the fixed-seed mismatch
 samples at tt where the row has samples, the sign-off's status and the
 netlist that the figures come from. A row swept over a parameter gives
 its worst figure over the sweep. A dash marks a corner that the row does
-not hold, and "not run" a figure that the run did not give.
+not hold, and "not run" a figure that the run did not give. The source
+names the blocks simulated from their extracted layouts, every other
+block being simulated from its schematic.
 
 """
 
@@ -173,14 +169,63 @@ HEADS = ["Row", "Parameter", "Limit", "tt", "ss_cold", "ff_hot", "Mismatch", "St
 DASH = "\u2013"
 
 
-def source(entries):
-    """The netlists that a row's figures come from, as the datasheet names them."""
-    labels = set()
-    for _, _, netlist in entries:
-        if netlist not in SOURCES:
-            raise ResultsError(f"unknown netlist {netlist!r}")
-        labels.add(SOURCES[netlist])
-    return ", ".join(sorted(labels)) if labels else DASH
+def load_cells(path):
+    """(extracted, schematic) names of the cells in one run's cells.spice."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no cells of a run")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("* The cells of bench"):
+        raise ResultsError(f"{path}: not the cells of a bench run")
+    cells, extracted = set(), set()
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            cells.add(words[1])
+        match = re.match(r"\* (\S+), extracted by ", line)
+        if match:
+            extracted.add(match.group(1))
+    if not cells:
+        raise ResultsError(f"{path}: no cells")
+    if not extracted <= cells:
+        raise ResultsError(f"{path}: {', '.join(sorted(extracted - cells))} extracted but not defined")
+    return extracted, cells - extracted
+
+
+def bench_cells(folder, bench):
+    """(extracted, schematic) over every run of a bench, or None when no run left its cells."""
+    paths = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
+    if not paths:
+        return None
+    extracted, schematic = set(), set()
+    for path in paths:
+        more_extracted, more_schematic = load_cells(path)
+        extracted |= more_extracted
+        schematic |= more_schematic
+    if extracted & schematic:
+        raise ResultsError(f"bench {bench}: {', '.join(sorted(extracted & schematic))} "
+                           "extracted in one run and schematic in another")
+    return extracted, schematic
+
+
+def source_text(extracted, schematic):
+    """Where a bench's figures come from, as the datasheet names it."""
+    if extracted and schematic:
+        return f"extracted {', '.join(sorted(extracted))}, other blocks schematic"
+    return "extracted" if extracted else "schematic"
+
+
+def row_source(row, entries, folder, given):
+    """The source of a row's figures: its bench's cells, or as given for a bench without cells."""
+    if not entries:
+        return DASH
+    bench = row["figure"].split(".")[0]
+    if bench in given:
+        return given[bench]
+    cells = bench_cells(folder, bench)
+    if cells is None:
+        raise ResultsError(f"bench {bench} left no cells.spice; give its source with --source {bench}=TEXT")
+    return source_text(*cells)
 
 
 def figure_cells(row, entries):
@@ -202,25 +247,28 @@ def figure_cells(row, entries):
     return cells
 
 
-def list_table(title, rows, values, statuses):
+def list_table(title, rows, values, statuses, sources):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     body = [HEADS]
     for row in rows:
         entries = values.get(row["name"], [])
         body.append([f"``{row['name']}``", row.get("about", ""), limit_text(row),
-                     *figure_cells(row, entries), status(row, statuses), source(entries)])
+                     *figure_cells(row, entries), status(row, statuses), sources.get(row["name"], DASH)])
     for cells in body:
         lines.append(f"   * - {cells[0]}")
         lines.extend(f"     - {cell}" for cell in cells[1:])
     return "\n".join(lines) + "\n"
 
 
-def page(specification, own, values, statuses, run):
-    """The characteristics page: the specification's rows, then the project's own."""
+def page(specification, own, values, statuses, sources, run):
+    """The characteristics page: the specification's rows, then the project's own.
+
+    sources gives each row's source by name; a row without one gets a dash.
+    """
     text = PAGE_HEAD.format(run=run)
-    text += list_table("Specification", specification, values, statuses)
+    text += list_table("Specification", specification, values, statuses, sources)
     if own:
-        text += PAGE_OWN + list_table("Rows of the project", own, values, statuses)
+        text += PAGE_OWN + list_table("Rows of the project", own, values, statuses, sources)
     return text + PAGE_FOOT.format(run=run)
 
 
@@ -238,6 +286,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words naming the run, printed under the table")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--rst", help="write the datasheet's characteristics page here, not the README")
+    parser.add_argument("--source", action="append", default=[], metavar="BENCH=TEXT",
+                        help="source of a bench that leaves no cells.spice (a command bench)")
     args = parser.parse_args(argv)
     try:
         specification, own = load_rows(LIMITS), load_rows(CONFIG)
@@ -245,7 +295,16 @@ def main(argv=None):
         values = load_values(folder / "spec" / "values.csv")
         statuses = load_statuses(folder / "report.json")
         if args.rst:
-            Path(args.rst).write_text(page(specification, own, values, statuses, args.run), encoding="utf-8")
+            given = {}
+            for text in args.source:
+                bench, equals, words = text.partition("=")
+                if not equals or not bench or not words:
+                    raise ResultsError(f"--source {text!r} is not BENCH=TEXT")
+                given[bench] = words
+            sources = {row["name"]: row_source(row, values.get(row["name"], []), folder, given)
+                       for row in specification + own}
+            text = page(specification, own, values, statuses, sources, args.run)
+            Path(args.rst).write_text(text, encoding="utf-8")
             return 0
         block = table(specification + own, values, statuses)
         block += f"\n\nRun: {args.run}."

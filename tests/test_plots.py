@@ -73,15 +73,18 @@ def test_sweep_rejects_a_figure_without_the_parameter():
 # ----------------------------------------------------------------------
 # Source and limits
 # ----------------------------------------------------------------------
-def test_source_names_one_netlist():
-    assert plotting.source(entries([(0.8, 1.0)], netlist="schematic")) == "schematic"
-    assert "extracted" in plotting.source(entries([(0.8, 1.0)], netlist="extracted"))
+def test_source_of_a_run_folder():
+    assert plotting.source(RUN, "ripple") == "extracted gdrv, pstage, other blocks schematic"
 
 
-@pytest.mark.parametrize("labels", [[], ["schematic", "extracted"], ["layout?"]])
-def test_source_fails_when_it_is_not_one_known_netlist(labels):
+def test_source_fails_without_cells(tmp_path):
     with pytest.raises(PlotError):
-        plotting.source([("tt", 1.0, label) for label in labels])
+        plotting.source(RUN, "track")
+    cells = tmp_path / "spec" / "ripple" / "tt" / "cells.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* gdrv\n.subckt gdrv A\n.ends\n")
+    with pytest.raises(PlotError):
+        plotting.source(tmp_path, "ripple")
 
 
 def test_limits_from_the_specification(monkeypatch):

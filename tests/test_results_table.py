@@ -125,12 +125,63 @@ def test_figure_cells_by_corner_and_samples():
         [rt.DASH, rt.DASH, rt.DASH, "19.6"]
 
 
-def test_source_names_the_netlists():
-    assert rt.source([("tt", 1.0, "schematic")]) == "schematic"
-    assert rt.source([]) == rt.DASH
-    assert rt.source([("tt", 1.0, "schematic"), ("ss_cold", 1.0, "extracted")]) == "extracted, schematic"
+CELLS = """* The cells of bench {bench}
+* gdrv, extracted by Magic
+.subckt gdrv IN EN VIN VSS GHP GHN GL
+.ends gdrv
+* la
+.subckt la VIN VSS VENV VFB VOUT EN ENB IB GP GN
+.ends la
+"""
+
+
+def write_cells(folder, bench, run, text):
+    path = folder / "spec" / bench / run / "cells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.format(bench=bench))
+    return path
+
+
+def test_cells_split_into_extracted_and_schematic(tmp_path):
+    path = write_cells(tmp_path, "wake", "tt", CELLS)
+    assert rt.load_cells(path) == ({"gdrv"}, {"la"})
+
+
+@pytest.mark.parametrize("text", ["", "* gdrv\n.subckt gdrv A\n.ends\n", "* The cells of bench {bench}\n* la\n",
+                                  "* The cells of bench {bench}\n* pstage, extracted by Magic\n.subckt la A\n"])
+def test_cells_garbled(tmp_path, text):
     with pytest.raises(rt.ResultsError):
-        rt.source([("tt", 1.0, "guessed")])
+        rt.load_cells(write_cells(tmp_path, "wake", "tt", text))
+
+
+def test_cells_missing(tmp_path):
+    with pytest.raises(rt.ResultsError):
+        rt.load_cells(tmp_path / "cells.spice")
+    assert rt.bench_cells(tmp_path, "wake") is None
+
+
+def test_cells_must_agree_across_runs(tmp_path):
+    write_cells(tmp_path, "wake", "tt_vset_0.8", CELLS)
+    write_cells(tmp_path, "wake", "tt_vset_2.4", CELLS.replace("* gdrv, extracted by Magic", "* gdrv"))
+    with pytest.raises(rt.ResultsError):
+        rt.bench_cells(tmp_path, "wake")
+
+
+def test_source_text():
+    assert rt.source_text({"pstage", "gdrv"}, {"la"}) == "extracted gdrv, pstage, other blocks schematic"
+    assert rt.source_text(set(), {"la"}) == "schematic"
+    assert rt.source_text({"pstage"}, set()) == "extracted"
+
+
+def test_row_source(tmp_path):
+    row = {"name": "wakeup", "figure": "wake.settle_us", "max": 2}
+    entries = [("tt vset=0.8", 1.0, "schematic")]
+    assert rt.row_source(row, [], tmp_path, {}) == rt.DASH
+    assert rt.row_source(row, entries, tmp_path, {"wake": "model"}) == "model"
+    with pytest.raises(rt.ResultsError, match="--source wake="):
+        rt.row_source(row, entries, tmp_path, {})
+    write_cells(tmp_path, "wake", "tt_vset_0.8", CELLS)
+    assert rt.row_source(row, entries, tmp_path, {}) == "extracted gdrv, other blocks schematic"
 
 
 def test_page_from_a_run(tmp_path, monkeypatch):
@@ -143,8 +194,10 @@ def test_page_from_a_run(tmp_path, monkeypatch):
     names = [row["name"] for row in rt.load_rows(rt.LIMITS, rt.CONFIG)]
     assert set(names) <= set(rows)
     # Row, Parameter, Limit, tt, ss_cold, ff_hot, Mismatch, Status, Source
-    assert rows["ripple"][2:] == ["<= 20 mV", "15.4", "not run", "28.2", rt.DASH, "pending, missed", "extracted"]
+    whole = "extracted gdrv, pstage, other blocks schematic"
+    assert rows["ripple"][2:] == ["<= 20 mV", "15.4", "not run", "28.2", rt.DASH, "pending, missed", whole]
     assert rows["la_offset_mismatch"][6:] == ["-8.1", "met", "schematic"]
+    assert rows["wakeup_charged"][8] == whole
     assert rows["efficiency"][3:7] == ["66.3", rt.DASH, rt.DASH, rt.DASH]
     assert rows["power_down"][3:] == ["not run", "not run", "not run", rt.DASH, "not run", rt.DASH]
     assert text.index("``wakeup_charged``") > text.index("Rows of the project")
@@ -156,6 +209,11 @@ def test_page_leaves_the_readme_alone(tmp_path, monkeypatch):
     readme.write_text("no markers")
     assert rt.main([str(RUN), "--run", "x", "--rst", str(tmp_path / "page.rst"), "--readme", str(readme)]) == 0
     assert readme.read_text() == "no markers"
+
+
+def test_page_fails_on_a_bad_source_argument(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert rt.main([str(RUN), "--run", "x", "--rst", str(tmp_path / "page.rst"), "--source", "model"]) == 1
 
 
 def test_page_fails_without_a_report(tmp_path, monkeypatch):
