@@ -10,9 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from measure.results_table import ResultsError, bench_cells, load_rows, source_text  # noqa: E402
+from measure.results_table import LIMITS, ResultsError, bench_cells, load_rows, source_text  # noqa: E402
 
-LIMITS = "signoff/ermtrack.limits.toml"
 SIZE_INCH = (7.0, 4.5)
 DPI = 100
 MAX_BYTES = 80_000

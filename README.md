@@ -197,6 +197,8 @@ The following commands cover the work.
 | `make crossed`     | runs each block's shortest bench at the crossed corners and writes `doc/crossed.rst`   |
 | `make pictures`    | draws `doc/pstage_layout.png` and `doc/gdrv_layout.png` from the layouts               |
 | `make results`     | writes the results table above from the last `signoff run` of `signoff/ermtrack.toml` |
+| `make plots`       | runs the `ripple` bench at five levels and the `wake` bench at tt, and writes `doc/ripple_vout.png` and `doc/wake_tt.png` (`make ripple_vout`, `make wake_tt` for one) |
+| `make characteristics` | writes `doc/characteristics.rst` for the datasheet from the last `signoff run` of `signoff/ermtrack.toml` (`RUN` names the run) |
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`).
 It runs the benches at the corners and with mismatch, and holds each figure to the
