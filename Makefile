@@ -79,6 +79,9 @@ sim: all
 # doc/ripple_vout.png and doc/wake_tt.png are committed; these targets
 # make them again. Each point is a whole-modulator run of 10 to 16 minutes
 # of CPU, so PLOT_JOBS stays at 2 and the targets run one at a time.
+# A missed row must still be plotted against its limit, so the exit status
+# of signoff sim is ignored; the plot scripts fail on any point that the
+# run did not give.
 PLOT_JOBS   ?= 2
 PLOT_RUNS   := $(BUILD)/plots
 RIPPLE_VSET := 0.8,1.2,1.65,2.0,2.4
@@ -95,7 +98,7 @@ ripple_vout: doc/ripple_vout.png
 wake_tt: doc/wake_tt.png
 
 $(PLOT_RUNS)/ripple_vout/spec/values.csv: $(WHOLE) benches/ripple.spice measure/ripple.py
-	signoff sim signoff/ermtrack.toml ripple --corner tt --samples 0 --at vset=$(RIPPLE_VSET) \
+	-signoff sim signoff/ermtrack.toml ripple --corner tt --samples 0 --at vset=$(RIPPLE_VSET) \
 	  -j $(PLOT_JOBS) --out $(PLOT_RUNS)/ripple_vout
 
 doc/ripple_vout.png: $(PLOT_RUNS)/ripple_vout/spec/values.csv measure/plot_ripple.py measure/plotting.py
@@ -103,7 +106,7 @@ doc/ripple_vout.png: $(PLOT_RUNS)/ripple_vout/spec/values.csv measure/plot_rippl
 	  --run "make ripple_vout: bench ripple, corner tt, vset $(RIPPLE_VSET) V"
 
 $(PLOT_RUNS)/wake_tt/spec/values.csv: $(WHOLE) benches/wake.spice measure/wake.py
-	signoff sim signoff/ermtrack.toml wake --corner tt --samples 0 --at vset=$(WAKE_VSET) \
+	-signoff sim signoff/ermtrack.toml wake --corner tt --samples 0 --at vset=$(WAKE_VSET) \
 	  -j $(PLOT_JOBS) --out $(PLOT_RUNS)/wake_tt
 
 doc/wake_tt.png: $(PLOT_RUNS)/wake_tt/spec/values.csv measure/plot_wake.py measure/plotting.py
