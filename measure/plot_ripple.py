@@ -33,6 +33,9 @@ def main(argv=None):
 
     figure, (axis,) = new_figure()
     axis.plot(list(points), list(points.values()), marker="o", label="ripple, peak to peak")
+    for level, ripple in points.items():
+        axis.annotate(f"{ripple:.1f}", (level, ripple), textcoords="offset points", xytext=(0, 6),
+                      ha="center", fontsize=7)
     axis.axhline(ceiling, color="tab:red", linestyle="--", label=f"limit {ceiling:g} mV")
     axis.set_xlabel("VOUT (vset) / V")
     axis.set_ylabel("ripple / mV")
