@@ -77,7 +77,7 @@ sim: all
 # Datasheet plots outside CI
 # ----------------------------------------------------------------------
 # doc/ripple_vout.png and doc/wake_tt.png are committed; these targets
-# make them again. Each point is a whole-modulator run of 10 to 16 minutes
+# make them again. Each point is a whole-modulator run of 5 to 16 minutes
 # of CPU, so PLOT_JOBS stays at 2 and the targets run one at a time.
 # A missed row must still be plotted against its limit, so the exit status
 # of signoff sim is ignored; the plot scripts fail on any point that the

@@ -14,9 +14,6 @@ from measure.results_table import ResultsError, load_values
 from measure.wake import edge_time
 from measure.waveform import WaveformError, read_wrdata, signal
 
-COLOURS = ["tab:blue", "tab:orange", "tab:purple", "tab:brown"]
-
-
 def run_folder(folder, corner, vset):
     """The folder of one run of the wake bench, as signoff names it."""
     return Path(folder) / "spec" / "wake" / f"{corner}_vset_{vset}"
@@ -62,7 +59,8 @@ def main(argv=None):
         return 1
 
     figure, (top, bottom) = new_figure(rows=2)
-    for colour, (value, record) in zip(COLOURS, records.items()):
+    for index, (value, record) in enumerate(records.items()):
+        colour = f"C{index}"
         time = record["time"] * 1e6
         top.plot(time, record["output"], color=colour, linewidth=0.8,
                  label=f"VOUT, vset {value:g} V, settled in {settle[value]:.2f} us")
