@@ -174,6 +174,34 @@ crossed: all
 	done; done > $(BUILD)/crossed/runs.txt
 	$(PYTHON) -m measure.crossed $(BUILD)/crossed/runs.txt doc/crossed.rst
 
+# ----------------------------------------------------------------------
+# Controller as cells in sleep and quiescent, outside CI
+# ----------------------------------------------------------------------
+# The sign-off's sleep and quiescent decks with the controller's cells at
+# transistor level; one such run takes over 30 minutes of CPU. The decks
+# are made from the committed ones, and doc/controller_cells.rst is
+# written from the runs' output, failures included.
+CELLS_CONFIG := signoff/cells/cells.toml
+CELLS_DECKS  := $(BUILD)/cells_benches/sleep.spice $(BUILD)/cells_benches/quiescent.spice
+
+$(BUILD)/cells_benches/%.spice: benches/%.spice
+	@mkdir -p $(@D)
+	sed 's#^\.include \$$ROOT/spice/etm_top\.spice#.include $$ROOT/spice/etm_top_cells.spice#' $< > $@
+	@grep -q 'etm_top_cells' $@ || { echo "$@: no controller cells"; rm -f $@; exit 1; }
+
+controller_cells: all $(CELLS_DECKS)
+	@mkdir -p $(BUILD)/controller_cells
+	@{ for corner in tt ss_cold ff_hot; do \
+	  echo "== sleep_cells $$corner"; \
+	  signoff sim $(CELLS_CONFIG) sleep_cells --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/controller_cells/run 2>&1 | grep -v '^Not a sign-off'; \
+	done; \
+	echo "== quiescent_cells tt"; \
+	signoff sim $(CELLS_CONFIG) quiescent_cells --corner tt --samples 0 -j 1 \
+	  --out $(BUILD)/controller_cells/run 2>&1 | grep -v '^Not a sign-off'; \
+	} > $(BUILD)/controller_cells/runs.txt
+	$(PYTHON) -m measure.crossed --kind cells $(BUILD)/controller_cells/runs.txt doc/controller_cells.rst
+
 # README results table and the datasheet's characteristics page, from the
 # last whole run of signoff/ermtrack.toml; RUN names that run
 results:

@@ -2,7 +2,7 @@
 * ======================================================================
 * quiescent.spice    quiescent current
 * ======================================================================
-.include $ROOT/spice/etm_top_cells.spice
+.include $ROOT/spice/etm_top.spice
 .include $ROOT/benches/board.spice
 
 * ----------------------------------------------------------------------

@@ -309,7 +309,7 @@ model (figures below) and not reviewed again.
        moves (1,1) to (0,0), both pairs at once.
      - medium
      - First form dropped. The built form changes no swap rule.
-     - Later: the controller bench.
+     - ``ctrl_bench`` (swap pass-through, SA and SB never together).
    * - CR-4
      - Both forms. H and L (or the forced pair) changing within a few ns
        move both pairs inside one non-overlap time.
@@ -317,7 +317,7 @@ model (figures below) and not reviewed again.
      - The controller moves the level pair only at a clock edge after a
        clock period in which H did not change, and holds H for one period
        after a level move (FR-3).
-     - ``track_twotone``; later the controller bench.
+     - ``track_twotone``; ``ctrl_bench``.
    * - CR-5
      - First form. HO and LO have no hysteresis, and on a slow ramp pair B
        toggles every 80 ns.
@@ -369,20 +369,26 @@ model (figures below) and not reviewed again.
      - high
      - The level is held while a swap is under way or starts at that
        edge.
-     - Icarus run of the review; later the controller bench.
+     - Icarus run of the review; ``ctrl_bench`` (swap pass-through and
+       SA, SB never changing together).
    * - CR-12
      - Built form. An H glitch that returns before the next edge (two H
        edges between samples) lets the level move 3 ns after pair A.
      - medium
-     - None yet. It needs an H edge detector between clock edges (two
-       toggle flops), which waits for the controller bench.
-     - Listed in ``signoff/pending``; later the controller bench.
+     - Two flops toggled by the rise and the fall of H mark every H
+       edge, and the level waits for a clock period without one (design
+       failures, note 4.2). Two whole H pulses inside one 20 ns period
+       would still pass.
+     - ``ctrl_bench``, which glitches H and L at seeded random phases
+       and checks that a level move comes at least one period after any
+       other pair move.
    * - CR-13
      - TRACK at (1,1) into SHUTDOWN opens both pairs at one edge.
      - medium
      - Leaving (1,1), SHUTDOWN opens pair A one clock period ahead of
        pair B.
-     - Icarus run of the review; later the controller bench.
+     - Icarus run of the review; ``ctrl_bench`` (SA, SB never changing
+       together, including SHUTDOWN).
    * - CR-14
      - Built form. The mean pair of each level-select comparator leaves
        its linear range near +4 mA, so L sticks high and the loop model

@@ -1,13 +1,23 @@
 # ======================================================================
 # crossed.py    crossed-corner page from the runs' output
 # ======================================================================
-"""Write doc/crossed.rst from the output of make crossed."""
+"""Write doc/crossed.rst or doc/controller_cells.rst from make's runs."""
 
 import argparse
 import sys
 from pathlib import Path
 
-HEADER = """.. Made by make crossed (measure/crossed.py) from the runs' output.
+TABLE = """
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Bench
+     - Corner
+     - Output
+"""
+
+CROSSED = """.. Made by make crossed (measure/crossed.py) from the runs' output.
 
 ========================
 ermtrack crossed corners
@@ -18,15 +28,24 @@ schematic at corners that cross process, temperature, supply and the
 passives within the specification's ranges. These corners are not part
 of the sign-off. The corners are defined in
 ``signoff/crossed/crossed.toml``.
+""" + TABLE
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 18 68
+CELLS = """.. Made by make controller_cells (measure/crossed.py) from the runs' output.
 
-   * - Bench
-     - Corner
-     - Output
-"""
+==============================================
+ermtrack sleep and quiescent, controller cells
+==============================================
+
+The sign-off's ``sleep`` and ``quiescent`` decks were run with ``signoff
+sim`` with the controller as the Yosys netlist of ``rtl/etm_ctrl.sv`` on
+sky130_fd_sc_hd cells at transistor level (``spice/etm_top_cells.spice``)
+in place of the cosimulated controller, so the figures hold the cells'
+leakage and clock load. The stage and drivers are their extracted
+layouts and the other blocks are schematic. These runs are not part of
+the sign-off, which cosimulates the controller.
+""" + TABLE
+
+HEADERS = {"crossed": CROSSED, "cells": CELLS}
 
 
 class CrossedError(Exception):
@@ -54,24 +73,25 @@ def parse(text):
     return runs
 
 
-def page(runs):
+def page(runs, kind="crossed"):
     rows = []
     for bench, corner, lines in runs:
         body = "\n\n       ".join(lines)
         rows.append(f"   * - ``{bench}``\n     - {corner}\n     - {body}")
-    return HEADER + "\n".join(rows) + "\n"
+    return HEADERS[kind] + "\n".join(rows) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", help="output of the crossed runs")
+    parser.add_argument("--kind", choices=sorted(HEADERS), default="crossed")
+    parser.add_argument("runs", help="output of the runs")
     parser.add_argument("page", help="reStructuredText page to write")
     args = parser.parse_args(argv)
     try:
         path = Path(args.runs)
         if not path.is_file():
             raise CrossedError(f"{path}: no runs' output")
-        Path(args.page).write_text(page(parse(path.read_text())))
+        Path(args.page).write_text(page(parse(path.read_text()), args.kind))
     except CrossedError as error:
         print(f"crossed: {error}", file=sys.stderr)
         return 1

@@ -29,3 +29,13 @@ def test_garbled_or_empty_output_fails(text):
 
 def test_missing_output_fails(tmp_path):
     assert crossed.main([str(tmp_path / "absent.txt"), str(tmp_path / "page.rst")]) == 1
+
+
+def test_cells_page_has_its_own_header(tmp_path):
+    runs_file = tmp_path / "runs.txt"
+    runs_file.write_text("== sleep_cells tt\nsleep_cells tt: ipd_ua=0.4\n")
+    page_file = tmp_path / "page.rst"
+    assert crossed.main(["--kind", "cells", str(runs_file), str(page_file)]) == 0
+    text = page_file.read_text()
+    assert "controller cells" in text and "crossed corners" not in text
+    assert "ipd_ua=0.4" in text

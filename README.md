@@ -38,17 +38,17 @@ RDY, the controller asserts PRE: `fcpre` holds CFN at ground and charges CFP wit
 current-limited PMOS (about 250 mA), or discharges a capacitor that starts above
 VIN/2, and its own comparators end the charge. DONE lets the controller enable the
 amplifier, and the first rise of H starts the switcher. EN low passes through
-SHUTDOWN (LX held at ground for 2 us) into SLEEP, where the clock stops.
+SHUTDOWN (LX held at ground for 2.02 us) into SLEEP, where the clock stops.
 
 The controller's states are listed in the following table.
 
 | State    | BIASEN | PRE          | LAEN | SWEN | Leaves on                                   |
 |----------|--------|--------------|------|------|---------------------------------------------|
 | SLEEP    | 0      | 0            | 0    | 0    | EN                                          |
-| WAKE     | 1      | after RDY    | 0    | 0    | DONE seen while precharging, or 1.5 us      |
+| WAKE     | 1      | after RDY    | 0    | 0    | DONE seen while precharging, or 76 periods  |
 | IDLE     | 1      | 0            | 1    | 0    | first H                                     |
 | TRACK    | 1      | 0            | 1    | 1    | EN low                                      |
-| SHUTDOWN | 1      | 0            | 0    | 1    | 100 clock cycles, SA = SB = 0               |
+| SHUTDOWN | 1      | 0            | 0    | 1    | 101 clock periods, SA = SB = 0              |
 
 EN, RDY, DONE, H, B, BHI and BLO pass two flip-flops before they change the state
 or the held phase. In TRACK the switch state follows the raw H without clock
