@@ -8,21 +8,24 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD      := build
 NETLISTS   := $(CELLS:%=$(BUILD)/spice/%.spice)
 CONTROLLER := $(BUILD)/rtl/etm_ctrl.vvp
+MODEL      := $(BUILD)/model/etm_avg.osdi
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS    := $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%_merged.spice)
 PICTURES   := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlists layout pictures rtl sim la_mismatch check test results crossed clean
+.PHONY: all netlists layout pictures rtl model sim la_mismatch backoff multitone check test results crossed clean
 
-all: netlists layout rtl
+all: netlists layout rtl model
 
 netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
 rtl: $(CONTROLLER)
+
+model: $(MODEL)
 
 # ----------------------------------------------------------------------
 # Leaf cells from xschem
@@ -64,6 +67,13 @@ doc/%_layout.png: $(BUILD)/layout/%.gds layout/snapshot.py
 $(CONTROLLER): rtl/etm_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------
+# Averaged model for OpenVAF
+# ----------------------------------------------------------------------
+$(MODEL): model/etm_avg.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------
 # Main simulation: the envelope at typical
