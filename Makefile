@@ -92,6 +92,29 @@ la_mismatch: all
 	$(PYTHON) -m measure.mismatch_table $(BUILD)/la_mismatch/spec/values.csv doc/la_mismatch.rst
 
 # ----------------------------------------------------------------------
+# Model records outside CI
+# ----------------------------------------------------------------------
+# The model bench's block step fits the parameters at tt; the records run
+# the averaged model alone. doc/model_backoff.rst, doc/model_multitone.rst
+# and their plots are committed; these targets make them again, failed
+# runs included.
+MODEL_PARAMS := $(BUILD)/model_blocks_tt/spec/model/tt/params.json
+
+$(MODEL_PARAMS):
+	$(MAKE) all
+	-MODEL_BLOCKS_ONLY=1 signoff sim signoff/ermtrack.toml model --corner tt --samples 0 \
+	  --out $(BUILD)/model_blocks_tt
+	@test -s $@ || { echo "$@: the block step wrote no parameters"; exit 1; }
+
+backoff: $(MODEL_PARAMS)
+	$(PYTHON) -m measure.model_records backoff --params $(MODEL_PARAMS) --run-dir $(BUILD)/model_records \
+	  --page doc/model_backoff.rst --plot doc/model_backoff.png
+
+multitone: $(MODEL_PARAMS)
+	$(PYTHON) -m measure.model_records multitone --params $(MODEL_PARAMS) --run-dir $(BUILD)/model_records \
+	  --page doc/model_multitone.rst --plot doc/model_multitone.png
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 test:

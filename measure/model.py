@@ -77,13 +77,14 @@ def board_values(path=ROOT / "benches" / "board.spice"):
     return values
 
 
-def prepare_deck(source, run_dir, substitutions):
+def prepare_deck(source, run_dir, substitutions, cells=True):
     """Copy a deck into run_dir with $ROOT includes inlined and names substituted.
 
     ngspice expands environment names in .include paths but not inside the
     d_cosim arguments, so every $ROOT file is inlined with its path filled in.
     A plain bench deck, which signoff would give its corner and cells, gets
-    the includes of $SIGNOFF_HEADER and $SIGNOFF_NETLIST after its title.
+    the includes of $SIGNOFF_HEADER and $SIGNOFF_NETLIST after its title,
+    unless cells is false.
     """
     root = substitutions["ROOT"]
 
@@ -103,7 +104,7 @@ def prepare_deck(source, run_dir, substitutions):
         return lines
 
     lines = expand(source, 0)
-    if not any(re.match(r"\s*\.include\s+\$SIGNOFF_NETLIST", line, re.IGNORECASE) for line in lines):
+    if cells and not any(re.match(r"\s*\.include\s+\$SIGNOFF_NETLIST", line, re.IGNORECASE) for line in lines):
         lines[1:1] = [".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST"]
     text = "\n".join(lines) + "\n"
     text = string.Template(text).safe_substitute(substitutions)
@@ -120,12 +121,12 @@ KIT_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\
 MODEL_INIT = "set num_threads=1\nset numdgt=10\n"
 
 
-def run_deck(source, run_dir, substitutions=None, outputs=(), init=KIT_INIT):
+def run_deck(source, run_dir, substitutions=None, outputs=(), init=KIT_INIT, cells=True):
     """Run one deck in its own folder and return its 'name = number' lines."""
     run_dir = Path(run_dir)
     values = {"ROOT": str(ROOT)}
     values.update(substitutions or {})
-    deck = prepare_deck(source, run_dir, values)
+    deck = prepare_deck(source, run_dir, values, cells)
     (run_dir / ".spiceinit").write_text(init)
     for name in outputs:
         (run_dir / name).unlink(missing_ok=True)
@@ -243,12 +244,11 @@ def closed_loop(freq, gm_out, a0, f_unity, f_out, r_pin, r_load, c_load):
     return die * load / (r_pin + load)
 
 
-def fit_closed_loop(freq, response, gm_out, r_pin, r_load=LOAD_OHM, c_load=100e-12, top=50e6):
+def fit_closed_loop(freq, response, gm_out, r_pin, r_load=LOAD_OHM, c_load=100e-12, top=10e6):
     """Fit a0, f_unity and f_out to the measured VOUT over VENV.
 
-    a0 follows from the gain at the lowest frequency. f_unity and f_out
-    are fitted on the log of the complex ratio, so gain and phase weigh
-    alike, from 1 MHz to top, the band that the envelope and its first
+    The error is taken on the log of the complex ratio, so gain and phase
+    weigh alike, up to top, the band that the envelope and its first
     harmonics occupy.
     """
     freq, response = np.asarray(freq, float), np.asarray(response, complex)
@@ -261,26 +261,24 @@ def fit_closed_loop(freq, response, gm_out, r_pin, r_load=LOAD_OHM, c_load=100e-
     low = abs(response[0])
     if freq[0] > 1e6 or not 0.5 < low < 1:
         raise ModelError(f"low-frequency gain {low:.4g} at {freq[0]:.3g} Hz is not below 1 or is missing")
-    stage = gm_out * (r_pin + r_load) / (1 + gm_out * (r_pin + r_load))
-    a0 = float(np.clip(low / (1 - low) / stage, 10, 1e6))
-
-    band = (freq >= 1e6) & (freq <= top)
+    band = freq <= top
     if np.count_nonzero(band) < 8:
         raise ModelError("too few points of the closed-loop response in the band")
     freq, target = freq[band], np.log(response[band])
 
-    def cost(f_unity, f_out):
+    def cost(a0, f_unity, f_out):
         model = closed_loop(freq, gm_out, a0, f_unity, f_out, r_pin, r_load, c_load)
         return float(np.mean(np.abs(np.log(model) - target) ** 2))
 
-    best = min((cost(f_unity, f_out), f_unity, f_out)
-               for f_unity in np.geomspace(2e6, 1e9, 60) for f_out in np.geomspace(5e6, 1e10, 60))
-    for _ in range(3):
-        _, f_unity, f_out = best
-        best = min([best] + [(cost(u, o), u, o)
-                             for u in f_unity * np.geomspace(0.9, 1.11, 15)
-                             for o in f_out * np.geomspace(0.9, 1.11, 15)])
-    error, f_unity, f_out = best
+    best = min((cost(a, u, o), a, u, o) for a in np.geomspace(30, 1e5, 16)
+               for u in np.geomspace(2e6, 1e9, 36) for o in np.geomspace(5e6, 1e10, 36))
+    for _ in range(4):
+        _, a0, f_unity, f_out = best
+        best = min([best] + [(cost(a, u, o), a, u, o)
+                             for a in a0 * np.geomspace(0.8, 1.25, 7)
+                             for u in f_unity * np.geomspace(0.9, 1.11, 9)
+                             for o in f_out * np.geomspace(0.9, 1.11, 9)])
+    error, a0, f_unity, f_out = best
     if np.sqrt(error) > 0.1:
         raise ModelError(f"closed-loop fit failed (rms log error {np.sqrt(error):.3g})")
     return a0, float(f_unity), float(f_out), float(np.sqrt(error))
@@ -586,7 +584,7 @@ def run_model(params, conditions, run_dir, stimulus, stop):
         f".model etm_fitted etm_avg {card}\n")
     (run_dir / "model_stimulus.spice").write_text(stimulus)
     run_deck(ROOT / "benches" / "model_avg.spice", run_dir, {"stop": f"{stop:.6g}"},
-             outputs=("model_avg.dat",), init=MODEL_INIT)
+             outputs=("model_avg.dat",), init=MODEL_INIT, cells=False)
     waves = read_wrdata(run_dir / "model_avg.dat")
     if signal(waves, "time")[-1] < stop * (1 - 1e-6):
         raise ModelError(f"model run stopped at {signal(waves, 'time')[-1]:.3g} s")
@@ -649,19 +647,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks-only", action="store_true",
                         help="fit the parameters and stop, without the model or the whole circuit")
-    parser.add_argument("--params-out", default=None, help="write the fitted parameters as JSON")
     args = parser.parse_args(argv)
 
+    # The records outside CI need the fits alone; signoff runs the command
+    # as configured, so the environment can ask for that too.
+    blocks_only = args.blocks_only or os.environ.get("MODEL_BLOCKS_ONLY") == "1"
     run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model_run"))
     try:
         conditions = corner()
         board = board_values()
         params = fit_blocks(run_dir / "blocks", conditions, board)
         print_parameters(params)
-        if args.params_out:
-            record = {"corner": conditions, "parameters": params}
-            Path(args.params_out).write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
-        if args.blocks_only:
+        record = {"corner": conditions, "parameters": params}
+        (run_dir / "params.json").write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
+        if blocks_only:
             return 0
 
         stop = WINDOW[1]

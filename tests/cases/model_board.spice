@@ -1,0 +1,9 @@
+* board values for the model tests
+.param lnom   = 47u
+.param ldcr   = 1
+.param lq     = 25
+.param cfnom  = 56n
+.param cfesr  = 20m
+.param cfesl  = 0.4n
+.param lpin   = 0.5n
+.param rpin   = 50m
