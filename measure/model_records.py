@@ -114,20 +114,29 @@ def cell(row, key, digits):
 
 
 def source_line(conditions, params_path):
-    return (f"Figures come from the averaged model (model/etm_avg.va) with the parameters that the model "
-            f"bench's block step fitted at the {conditions.get('name') or 'given'} corner "
-            f"(VIN = {conditions['vdd']:g} V), read from {params_path}.")
+    return (f"Every figure comes from the averaged model (model/etm_avg.va), with the parameters that\n"
+            f"the model bench's block step fitted on the blocks at the {conditions.get('name') or 'given'} "
+            f"corner\n(VIN = {conditions['vdd']:g} V), read from {params_path}.")
 
 
 def write_backoff(rows, conditions, params_path, page, plot):
-    body = [
-        "Efficiency against back-off",
-        "===========================",
+    body = banner("model_backoff.rst", "efficiency against back-off, from the model", "make backoff") + [
+        "===============================",
+        "ermtrack efficiency at back-off",
+        "===============================",
+        "",
+        "1. Conditions",
+        "=============",
         "",
         "The 5 MHz sine envelope's mean and swing are both scaled down from 1.5 V and 0.9 V (0.6 to",
-        "2.4 V) in steps of 2 dB. Efficiency is taken over four envelope periods from 2.0 us and",
-        "corrected for the energy stored in CF, the inductor and the load capacitor.",
+        "2.4 V) in steps of 2 dB, into 50 ohm and 100 pF. Efficiency is taken over four envelope",
+        "periods from 2.0 us and corrected for the energy stored in CF, the inductor and the load",
+        "capacitor.",
+        "",
         source_line(conditions, params_path),
+        "",
+        "2. Results",
+        "==========",
         "",
         "The results are listed in the following table.",
         "",
@@ -155,16 +164,26 @@ def write_backoff(rows, conditions, params_path, page, plot):
 
 
 def write_multitone(rows, conditions, params_path, page, plot):
-    body = [
-        "Multi-tone tracking",
-        "===================",
+    body = banner("model_multitone.rst", "multi-tone tracking, from the model", "make multitone") + [
+        "==============================",
+        "ermtrack multi-tone envelopes",
+        "==============================",
+        "",
+        "1. Conditions",
+        "=============",
         "",
         f"Each envelope is a sum of {MULTITONE_TONES} tones between {MULTITONE_BAND[0] / 1e6:g} and "
-        f"{MULTITONE_BAND[1] / 1e6:g} MHz with",
-        "random frequencies, amplitudes and phases drawn from the seed, scaled to span exactly 0.6 to",
-        "2.4 V from 1.6 us. The tracking error is the rms error after the best delay within 0 to",
-        "10 ns, and efficiency is corrected for stored energy, both over 2.0 to 6.0 us.",
+        f"{MULTITONE_BAND[1] / 1e6:g} MHz, with",
+        "frequencies, amplitudes and phases drawn from the seed, scaled to span exactly 0.6 to 2.4 V",
+        "from 1.6 us, into 50 ohm and 100 pF. The tracking error is the rms error after the best delay",
+        "within 0 to 10 ns, and efficiency is corrected for stored energy, both over 2.0 to 6.0 us.",
+        "The model leaves out the switching ripple, so its tracking error reads low against the",
+        "transistors.",
+        "",
         source_line(conditions, params_path),
+        "",
+        "2. Results",
+        "==========",
         "",
         "The results are listed in the following table.",
         "",
@@ -189,6 +208,12 @@ def write_multitone(rows, conditions, params_path, page, plot):
     figure.tight_layout()
     figure.savefig(plot, dpi=100)
     plt.close(figure)
+
+
+def banner(name, description, target):
+    rule = ".. " + "=" * 70
+    return [rule, f".. {name}    {description}", rule, "",
+            f".. Made by {target} (measure/model_records.py).", ""]
 
 
 def failures(rows, key, unit):

@@ -190,11 +190,13 @@ The following commands cover the work.
 
 | Command            | Does                                                                                  |
 |--------------------|---------------------------------------------------------------------------------------|
-| `make all`         | builds the netlists, draws and extracts `pstage` and `gdrv`, and compiles the controller |
+| `make all`         | builds the netlists, draws and extracts `pstage` and `gdrv`, compiles the controller and the averaged model |
 | `make sim`         | runs the whole modulator on the envelope at tt and writes `doc/track_tt.png`           |
 | `make check`       | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and the sign-off's CPU time |
 | `make la_mismatch` | runs the amplifier alone on 30 mismatch samples and writes `doc/la_mismatch.rst`       |
 | `make crossed`     | runs each block's shortest bench at the crossed corners and writes `doc/crossed.rst`   |
+| `make backoff`     | fits the model's parameters at tt and writes `doc/model_backoff.rst` and its plot from the model |
+| `make multitone`   | fits the model's parameters at tt and writes `doc/model_multitone.rst` and its plot from the model |
 | `make pictures`    | draws `doc/pstage_layout.png` and `doc/gdrv_layout.png` from the layouts               |
 | `make results`     | writes the results table above from the last `signoff run` of `signoff/ermtrack.toml` |
 
@@ -203,7 +205,7 @@ It runs the benches at the corners and with mismatch, and holds each figure to t
 specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
 
-The tools used are ngspice (with d_cosim and Icarus), xschem, Magic, KLayout,
+The tools used are ngspice (with d_cosim, Icarus and OSDI), OpenVAF, xschem, Magic, KLayout,
 Icarus Verilog, Python 3 with numpy, matplotlib and pytest, and the SKY130 PDK
 under `$PDK_ROOT`. `.ci/run` installs the Python packages and GNU time and runs
 `make check` on a clean clone.
@@ -216,6 +218,7 @@ under `$PDK_ROOT`. `.ci/run` installs the Python packages and GNU time and runs
 | `layout/`  | Magic scripts that draw `pstage` and `gdrv`, and their merged extraction |
 | `spice/`   | `etm_core` (analog blocks wired) and `etm_top` (with the controller) |
 | `rtl/`     | the controller in SystemVerilog                                    |
+| `model/`   | the averaged Verilog-A model, compiled by OpenVAF                  |
 | `benches/` | ngspice decks run by the sign-off tool, and the board model        |
 | `measure/` | Python measurements that the benches call, with tests in `tests/`  |
 | `signoff/` | the configurations, the locked limits and the pending list; `crossed/` holds the crossed corners, which CI does not run |
