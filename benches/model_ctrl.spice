@@ -33,7 +33,8 @@ XDFC   IBFC IBFC 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 p
 * ------------------------------------------------------------------
 * Amplifier, current sense and comparators
 * ------------------------------------------------------------------
-VSET   venvsrc 0 pwl(0 1.0 4u 1.0 4.2u 1.45 8.2u 1.85 12.2u 1.45 12.4u 1.2 13.4u 1.2 17.4u 1.7)
+VSET   venvsrc 0 pwl(0 1.0 4u 1.0 4.2u {vdd/2-0.2} 8.2u {vdd/2+0.2} 12.2u {vdd/2-0.2}
++                  12.4u {vdd/2-0.45} 13.4u {vdd/2-0.45} 17.4u {vdd/2+0.05})
 RENV   venvsrc VENV  50
 xla    VIN 0 VENV VOUT LAOUT EN ENB IBLA GP GN la
 xsns   VIN 0 GP GN ISNS isense

@@ -136,7 +136,9 @@ module etm_avg(vin, vdd18, vss, venv, vout);
         level_target = 0.5 + 0.5 * `TANH((u - direction) / width);
         I(lvl) <+ V(lvl) - level_target + ddt(t_edge * V(lvl));
 
-        // Level select: VOUT against VIN/2, moved down by the mean current
+        // Level select: VOUT against VIN/2, moved down by the mean current.
+        // Its hysteresis applies by the direction of VOUT, counted from
+        // 1 V/us, far below the envelope's slopes.
         threshold = 0.5 * v_in + v_sel - k_mean * V(im2);
         I(dvout) <+ V(dvout) - ddt(t_scale * V(vd, vss));
         v_slope = V(dvout) / t_scale;
@@ -167,8 +169,8 @@ module etm_avg(vin, vdd18, vss, venv, vout);
 
         // Flying capacitor balance: the inductor current charges or
         // discharges CF during the VIN/2 dwells, against the deviation.
-        // The 1 us pull to VIN/2 stands for the swaps of an idle switcher
-        // and gives the operating point a single solution.
+        // The 1 us pull to VIN/2 gives the operating point a single
+        // solution while no current flows.
         I(cf) <+ ddt(c_fly * V(cf)) + abs_il * occ_mid * balance
                  + c_fly / 1e-6 * deviation;
 

@@ -132,7 +132,8 @@ def control_record(i_up=4.6e-3, i_down=-3.8e-3, delay=6e-9, g_sense=1e-3, k_mean
                                3.7e-6, 3.8e-6, 12.4e-6, 12.401e-6, 17.4e-6],
                         [0, 0, -8e-3, 8e-3, 0, 0, -16e-3, -16e-3, 16e-3, 16e-3, 0, 0, 3e-3, 3e-3])
     vout = np.interp(time, [0, 4e-6, 4.2e-6, 8.2e-6, 12.2e-6, 12.4e-6, 13.4e-6, 17.4e-6],
-                     [1.0, 1.0, 1.45, 1.85, 1.45, 1.2, 1.2, 1.7])
+                     [1.0, 1.0, v_half - 0.2, v_half + 0.2, v_half - 0.2, v_half - 0.45, v_half - 0.45,
+                      v_half + 0.05])
     sensed = current + g_sense * (vout - v_half)
     h = hysteretic(time, current, i_up, i_down, delay, True)
 
@@ -162,6 +163,14 @@ def test_comparator_fit_known():
     assert law["k_mean"] == pytest.approx(80.0, rel=0.15)
     assert law["t_mean"] == pytest.approx(300e-9, rel=0.1)
     assert law["v_hys"] == pytest.approx(0.1, rel=0.2)
+
+
+def test_comparator_fit_known_at_high_supply():
+    time, current, h, l, vout, imean, isns = control_record(v_half=1.8)
+    law = model.comparator_fit(time, current, h, l, vout, imean, isns, 1.95, 1.8)
+    assert law["i_th"] == pytest.approx(4.2e-3, rel=0.03)
+    assert law["k_mean"] == pytest.approx(80.0, rel=0.15)
+    assert law["v_sel"] == pytest.approx(0.01, abs=0.01)
 
 
 def test_comparator_fit_inverted_window_fails():
