@@ -201,7 +201,8 @@ def write_multitone(rows, conditions, params_path, page, plot):
     good = [row for row in rows if "error_rms_mv" in row]
     figure, axis = plt.subplots(figsize=(5, 3.2))
     axis.bar([str(row["seed"]) for row in good], [row["error_rms_mv"] for row in good])
-    axis.axhline(40, color="red", linewidth=1)
+    axis.axhline(40, color="red", linewidth=1, label="specification's limit")
+    axis.legend(loc="upper right", fontsize=8)
     axis.set_xlabel("Seed")
     axis.set_ylabel("Tracking error (mV rms)")
     axis.set_title(f"Model, {conditions.get('name') or 'given'} parameters", fontsize=10)
