@@ -206,3 +206,24 @@ dead time.
 Efficiency against back-off and multi-tone tracking are recorded from the
 model in the pages "ermtrack efficiency at back-off" and "ermtrack
 multi-tone envelopes", made by ``make backoff`` and ``make multitone``.
+
+6. Planted fault
+================
+
+The fault ``la_bias_mirror`` enters MB4, the current source of the
+amplifier's NMOS class-AB reference stack, at twice its width. The row
+``la_quiescent_mismatch`` catches it: with the patch applied to a copy,
+``signoff sim signoff/ermtrack.toml la_mismatch --corner tt --samples 8``
+gave 3.88 to 4.72 mA against the 3.3 mA limit, where the unpatched design
+gives 2.20 to 2.63 mA. The fault also moves the model. The following table
+compares the block step of the ``model`` bench at tt on the copy with that
+of the tt run in section 4, and the model's efficiency on the envelope
+with each set of parameters (the whole circuit was not run on the copy).
+
+=======================  =========  ============
+Figure                   Design     With fault
+=======================  =========  ============
+``iq_out`` (mA)          0.727      3.03
+``gm_out`` (mS)          49.1       80.7
+Model efficiency (%)     67.04      63.99
+=======================  =========  ============
