@@ -34,14 +34,14 @@ cload vout_b 0 100p
 
 .ic v(xb.cfp_b)=0 v(xb.cfn_b)=0
 
-* The record stops after four envelope periods from 2.0 us, the window
+* The record stops after three envelope periods from 2.0 us, the window
 * in which efficiency is taken.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(xb.lout_n) v(vbat) v(v18) i(vbat) i(v18)
-tran 0.5n 2.8u 0 1n
+tran 0.5n 2.6u 0 1n
 let end_us = time[length(time) - 1] * 1e6
 echo "end_us = $&end_us"
 

@@ -21,9 +21,9 @@ ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "etm_avg.osdi"
 
 # Envelope and efficiency window shared by the model and the transistors:
-# four envelope periods from 2.0 us, 0.4 us after the envelope starts.
+# three envelope periods from 2.0 us, 0.4 us after the envelope starts.
 ENVELOPE_START = 1.6e-6
-WINDOW = (2.0e-6, 2.8e-6)
+WINDOW = (2.0e-6, 2.6e-6)
 LOAD_OHM = 50.0
 
 # Parameters that are design choices of the model, not fitted
