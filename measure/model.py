@@ -28,7 +28,7 @@ LOAD_OHM = 50.0
 
 # Parameters that are design choices of the model, not fitted
 FIXED = {
-    "width": 0.25,       # proportional width of the law, in windows
+    "width": 0.25,       # proportional width of the law, in units of i_th
     "t_edge": 2e-9,      # LX edge in the law
     "t_select": 30e-9,   # level select taken at a 50 MHz clock edge
     "v_bal": 0.02,       # balance swap threshold, share of VIN/2
@@ -98,7 +98,7 @@ def prepare_deck(source, run_dir, substitutions, cells=True):
             match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
             if match:
                 lines.append(f"* from {match.group(1)}")
-                lines.extend(expand(Path(root) / match.group(1), depth + 1)[1:])
+                lines.extend(expand(Path(root) / match.group(1), depth + 1))
             else:
                 lines.append(line)
         return lines
@@ -116,8 +116,9 @@ def prepare_deck(source, run_dir, substitutions, cells=True):
 
 KIT_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
-# The kit's compatibility mode sets a length scale, which the compiled
-# model's parameters must not see.
+# The compatibility mode that the kit needs (ngbehavior=hsa) set a length
+# scale of 1e-6 on instance and model parameters in the model's run, which
+# the compiled model's parameters must not see.
 MODEL_INIT = "set num_threads=1\nset numdgt=10\n"
 
 

@@ -304,3 +304,22 @@ def test_garbled_parameters_fail():
 def test_missing_parameters_fail():
     with pytest.raises(ModelError):
         model_records.load_parameters(CASES / "no_such_params.json")
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+def test_prepare_deck_inlines_root_includes(tmp_path):
+    (tmp_path / "inner.spice").write_text("* inner\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
+    (tmp_path / "deck.spice").write_text("title\n.include $ROOT/inner.spice\ntran 1n $stop\n.end\n")
+    deck = model.prepare_deck(tmp_path / "deck.spice", tmp_path / "run", {"ROOT": "/p", "stop": "2u"})
+    text = deck.read_text()
+    assert 'sim_args=["/p/x.vvp"]' in text
+    assert "tran 1n 2u" in text
+    assert text.splitlines()[1:3] == [".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST"]
+
+
+def test_prepare_deck_missing_include_fails(tmp_path):
+    (tmp_path / "deck.spice").write_text("title\n.include $ROOT/none.spice\n.end\n")
+    with pytest.raises(ModelError):
+        model.prepare_deck(tmp_path / "deck.spice", tmp_path / "run", {"ROOT": str(tmp_path)})
