@@ -312,9 +312,9 @@ def test_missing_parameters_fail():
 def test_prepare_deck_inlines_root_includes(tmp_path):
     (tmp_path / "inner.spice").write_text("* inner\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
     (tmp_path / "deck.spice").write_text("title\n.include $ROOT/inner.spice\ntran 1n $stop\n.end\n")
-    deck = model.prepare_deck(tmp_path / "deck.spice", tmp_path / "run", {"ROOT": "/p", "stop": "2u"})
+    deck = model.prepare_deck(tmp_path / "deck.spice", tmp_path / "run", {"ROOT": str(tmp_path), "stop": "2u"})
     text = deck.read_text()
-    assert 'sim_args=["/p/x.vvp"]' in text
+    assert f'sim_args=["{tmp_path}/x.vvp"]' in text
     assert "tran 1n 2u" in text
     assert text.splitlines()[1:3] == [".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST"]
 
