@@ -155,37 +155,44 @@ choices of the model, not fits.
 The main figure is efficiency on the 5 MHz, 0.6 to 2.4 V sine envelope.
 The bench runs the averaged model and the whole modulator on the same
 stimulus: wake-up at 1.5 V from enable at 100 ns, the sine from 1.6 us,
-and efficiency over the four envelope periods from 2.0 to 2.8 us, corrected
-for the change of the energy stored in CF, the inductor and the load
-capacitor. The whole-circuit record stops at 2.8 us. The window starts two
-envelope periods after the sine, because the envelope keeps the wake-up's
-1.5 V mean, so the inductor carries its mean current from the start and
-the stored-energy correction takes up what is left of the transient. The
-switching pattern does not repeat from one period to the next: in the tt
-record the four single periods give 66.2 to 67.0 %, and the four together
-66.5 %. A window from 1.8 to 2.6 us gave 66.6 % at tt and 60.4 % at
-ff_hot against 66.5 % and 60.4 % from 2.0 us, so the record could stop at
-2.6 us for a 0.1 pp change. The specification's limit on the difference is
-3 percentage points at each corner.
+and efficiency over the three envelope periods from 2.0 to 2.6 us,
+corrected for the change of the energy stored in CF, the inductor and the
+load capacitor. The whole-circuit record stops at 2.6 us. The
+specification's limit on the difference is 3 percentage points at each
+corner.
 
 The following table gives the results.
 
-======  =========  ===========  ==========  ===========
-Corner  Model (%)  Transistors  Difference  Bench CPU
-                   (%)          (pp)        (min)
-======  =========  ===========  ==========  ===========
-tt      67.04      66.50        +0.54       12.3
-ss_cold 71.94      71.93        +0.01       10.2
-ff_hot  61.30      60.39        +0.91       10.6
-======  =========  ===========  ==========  ===========
+=======  =========  ===========  ==========  =========
+Corner   Model (%)  Transistors  Difference  Bench CPU
+                    (%)          (pp)        (min)
+=======  =========  ===========  ==========  =========
+tt       67.03      66.59        +0.44       10.5
+ss_cold  71.92      72.20        -0.28       9.1
+ff_hot   61.28      60.37        +0.91       10.9
+=======  =========  ===========  ==========  =========
 
 Each row is one run of ``signoff sim signoff/ermtrack.toml model --corner
-CORNER --samples 0`` on the design of this page's commit, with ``pstage``
-and ``gdrv`` as their extractions and every other block as its schematic.
-The model's figure comes from the model with that run's own fits, and the
-transistors' figure from the same run's whole-circuit record. The CPU time
-is that of the whole bench, block runs and both records included, on a
-shared machine. The row ``model_agreement`` is met at all three corners.
+CORNER --samples 0``, with ``pstage`` and ``gdrv`` as their extractions and
+every other block as its schematic. The model's figure comes from the
+model with that run's own fits, and the transistors' figure from the same
+run's whole-circuit record. The CPU time is that of the whole bench, block
+runs and both records included, on a shared machine. The row
+``model_agreement`` is met at all three corners.
+
+The window starts two envelope periods after the sine, because the
+envelope keeps the wake-up's 1.5 V mean, so the inductor carries its mean
+current from the start and the stored-energy correction takes up what is
+left of the transient. The record was first run to 2.8 us at each corner
+with the same design and fits. Over its four periods from 2.0 us the
+differences were +0.54, +0.01 and +0.91 pp at tt, ss_cold and ff_hot, and
+over the first three +0.47, -0.20 and +0.93 pp. The switching pattern does
+not repeat from one period to the next, and single periods at tt gave
+66.2 to 67.0 % on the transistors, so three periods are the shortest
+window taken. A window from 1.8 to 2.6 us changed the differences by at
+most 0.16 pp, but it starts one period after the sine, and the start at
+2.0 us is kept. Stopping at 2.6 us instead of 2.8 us takes about 14 % of
+the time points out of the whole-circuit record.
 
 5. Limits
 =========
@@ -218,12 +225,13 @@ gave 3.88 to 4.72 mA against the 3.3 mA limit, where the unpatched design
 gives 2.20 to 2.63 mA. The fault also moves the model. The following table
 compares the block step of the ``model`` bench at tt on the copy with that
 of the tt run in section 4, and the model's efficiency on the envelope
-with each set of parameters (the whole circuit was not run on the copy).
+over the window of section 4 with each set of parameters (the whole
+circuit was not run on the copy).
 
 =======================  =========  ============
 Figure                   Design     With fault
 =======================  =========  ============
 ``iq_out`` (mA)          0.727      3.03
 ``gm_out`` (mS)          49.1       80.7
-Model efficiency (%)     67.04      63.99
+Model efficiency (%)     67.03      63.98
 =======================  =========  ============
