@@ -180,19 +180,26 @@ run's whole-circuit record. The CPU time is that of the whole bench, block
 runs and both records included, on a shared machine. The row
 ``model_agreement`` is met at all three corners.
 
-The window starts two envelope periods after the sine, because the
-envelope keeps the wake-up's 1.5 V mean, so the inductor carries its mean
-current from the start and the stored-energy correction takes up what is
-left of the transient. The record was first run to 2.8 us at each corner
-with the same design and fits. Over its four periods from 2.0 us the
-differences were +0.54, +0.01 and +0.91 pp at tt, ss_cold and ff_hot, and
-over the first three +0.47, -0.20 and +0.93 pp. The switching pattern does
-not repeat from one period to the next, and single periods at tt gave
-66.2 to 67.0 % on the transistors, so three periods are the shortest
-window taken. A window from 1.8 to 2.6 us changed the differences by at
-most 0.16 pp, but it starts one period after the sine, and the start at
-2.0 us is kept. Stopping at 2.6 us instead of 2.8 us takes about 14 % of
-the time points out of the whole-circuit record.
+The window starts two envelope periods after the sine. The transistors'
+inductor current is still rising in it, because during the wake-up at
+1.5 V the switcher carried only 7.7 mA of the 30 mA load at tt (mean over
+1.4 to 1.6 us). Its mean over each period from 2.0 us was 24.5, 28.4,
+29.9 and 30.7 mA at tt, 23.7 to 33.5 mA at ss_cold and 26.6 to 29.3 mA at
+ff_hot, against about 30 mA in the model. The transistors' efficiency
+over single periods shows no trend with it (66.5, 67.0, 66.2 and 66.3 % at
+tt), but the switching pattern does not repeat from one period to the
+next.
+
+The record was first run to 2.8 us at each corner with the same design
+and fits. Over its four periods from 2.0 us the differences were +0.54,
++0.01 and +0.91 pp at tt, ss_cold and ff_hot, over the first three +0.47,
+-0.20 and +0.93 pp, and over the last two, with the inductor near the
+load's mean, +0.87, +0.58 and +0.90 pp. Three periods are the shortest
+window taken, because of the spread between single periods. A window from
+1.8 to 2.6 us changed the differences by at most 0.16 pp, but it starts
+one period after the sine, and the start at 2.0 us is kept. Stopping at
+2.6 us instead of 2.8 us takes about 14 % of the time points out of the
+whole-circuit record.
 
 5. Limits
 =========
@@ -201,10 +208,10 @@ The model keeps the envelope-rate behaviour of the switch node but not
 its edges, dead times or the CF ripple within a dwell, so its tracking
 error leaves out the ripple and reads low against the transistors. The
 closed loop is fitted only up to 10 MHz. The operating point of the model
-is found by ngspice's transient start, because Newton's method from zero
-fails on the saturating law; the record holds 1.6 us at the envelope's
-mean before the sine, and the model has settled well within that time.
-Balance swaps within a dwell are left out. In the whole-circuit record
+is found by ngspice's transient start, because gmin and source stepping
+fail on it. At the 1.5 V level before the sine the model's inductor
+current still moves slowly, between 27.5 and 28.8 mA from 0.8 to 1.6 us
+at tt, and it is 29.8 mA over the window's first period. Balance swaps within a dwell are left out. In the whole-circuit record
 at tt, CF moved in one direction through every dwell of the efficiency
 window, so no swap occurred there. The comparator's own delay is
 1.6 ns at tt, so the loop delay is mostly the shifter, the driver and the
