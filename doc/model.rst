@@ -136,7 +136,8 @@ Parameter     Unit   Meaning                                    Block run       
 ============  =====  =========================================  =========================  =====  =======  ======
 
 The amplifier's block run sweeps the output current from -40 to +40 mA at
-a 1.0 V envelope with every analog block in place (``benches/model_amp.spice``)
+a 1.0 V envelope with the bias, sense, comparators and precharge in place
+(``benches/model_amp.spice``)
 and fits the class-AB supply law to the whole supply current, then fits the
 closed loop from VENV to VOUT into 50 ohm and 100 pF up to 10 MHz. The
 output pole lies beyond that band and is not resolved by it. The
