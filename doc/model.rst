@@ -175,8 +175,9 @@ ff_hot   61.28      60.37        +0.91       10.9
 
 Each row is one run of ``signoff sim signoff/ermtrack.toml model --corner
 CORNER --samples 0`` in the working tree of commit 5d16ba6 (tt and
-ff_hot) or c5ddab0 (ss_cold), which differ in tests only, with ``pstage``
-and ``gdrv`` as their extractions and every other block as its schematic. The model's figure comes from the
+ff_hot) or c5ddab0 (ss_cold), which differ only in tests, code comments
+and the comment lines that the deck preparation keeps, with ``pstage`` and
+``gdrv`` as their extractions and every other block as its schematic. The model's figure comes from the
 model with that run's own fits, and the transistors' figure from the same
 run's whole-circuit record. The CPU time is that of the whole bench, block
 runs and both records included, on a shared machine. The row
