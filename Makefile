@@ -10,21 +10,25 @@ NETLISTS   := $(CELLS:%=$(BUILD)/spice/%.spice)
 CONTROLLER := $(BUILD)/rtl/etm_ctrl.vvp
 HD         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL_CELLS := $(BUILD)/syn/etm_ctrl_cells.spice
+MODEL      := $(BUILD)/model/etm_avg.osdi
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS    := $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%_merged.spice)
 PICTURES   := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlists layout pictures rtl sim la_mismatch plots ripple_vout wake_tt check test results characteristics crossed clean
+.PHONY: all netlists layout pictures rtl model sim la_mismatch backoff multitone plots ripple_vout wake_tt \
+        check test results characteristics crossed controller_cells clean
 
-all: netlists layout rtl
+all: netlists layout rtl model
 
 netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
 rtl: $(CONTROLLER) $(CTRL_CELLS)
+
+model: $(MODEL)
 
 # ----------------------------------------------------------------------
 # Leaf cells from xschem
@@ -77,6 +81,13 @@ $(BUILD)/syn/etm_ctrl.v: rtl/etm_ctrl.sv syn/openroad_clkgate_hd.v syn/etm_ctrl.
 
 $(CTRL_CELLS): $(BUILD)/syn/etm_ctrl.v syn/cells_to_spice.py
 	$(PYTHON) -m syn.cells_to_spice $< $(HD)/spice/sky130_fd_sc_hd.spice $@
+
+# ----------------------------------------------------------------------
+# Averaged model for OpenVAF
+# ----------------------------------------------------------------------
+$(MODEL): model/etm_avg.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------
 # Main simulation: the envelope at typical
@@ -133,6 +144,29 @@ doc/wake_tt.png: $(PLOT_RUNS)/wake_tt/spec/values.csv measure/plot_wake.py measu
 la_mismatch: all
 	-signoff sim signoff/ermtrack.toml la_mismatch --corner tt --samples 30 --out $(BUILD)/la_mismatch
 	$(PYTHON) -m measure.mismatch_table $(BUILD)/la_mismatch/spec/values.csv doc/la_mismatch.rst
+
+# ----------------------------------------------------------------------
+# Model records outside CI
+# ----------------------------------------------------------------------
+# The model bench's block step fits the parameters at tt; the records run
+# the averaged model alone. doc/model_backoff.rst, doc/model_multitone.rst
+# and their plots are committed; these targets make them again, failed
+# runs included.
+MODEL_PARAMS := $(BUILD)/model_blocks_tt/spec/model/tt/params.json
+
+$(MODEL_PARAMS):
+	$(MAKE) all
+	-MODEL_BLOCKS_ONLY=1 signoff sim signoff/ermtrack.toml model --corner tt --samples 0 \
+	  --out $(BUILD)/model_blocks_tt
+	@test -s $@ || { echo "$@: the block step wrote no parameters"; exit 1; }
+
+backoff: $(MODEL_PARAMS)
+	$(PYTHON) -m measure.model_records backoff --params $(MODEL_PARAMS) --run-dir $(BUILD)/model_records \
+	  --page doc/model_backoff.rst --plot doc/model_backoff.png
+
+multitone: $(MODEL_PARAMS)
+	$(PYTHON) -m measure.model_records multitone --params $(MODEL_PARAMS) --run-dir $(BUILD)/model_records \
+	  --page doc/model_multitone.rst --plot doc/model_multitone.png
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
