@@ -13,7 +13,9 @@ v18   v18   0 {vdd_ctl}
 * 50 MHz sine from a 50 ohm oscillator, so no breakpoint at every edge
 vclk  clk_s 0 sin({vdd_ctl/2} {vdd_ctl/2} 50meg 0 0 -90)
 rclk  clk_s clk_b 50
-vrst  rst_s 0 pwl(0 0 20n 0 21n {vdd_ctl})
+* RST_N falls at 2 ns, because the cosimulated flops clocked by H reset
+* only on a falling edge of RST_N
+vrst  rst_s 0 pwl(0 {vdd_ctl} 2n {vdd_ctl} 3n 0 20n 0 21n {vdd_ctl})
 rrst  rst_s rst_b 50
 ven   en_s  0 pwl(0 0 100n 0 101n {vdd_ctl})
 ren   en_s  en_b 50

@@ -325,3 +325,17 @@ found level moves 2 to 9 ns after a pair move from such a pulse
 of H now mark every H edge, and the level waits for a period without
 one. Two whole H pulses within one 20 ns period would still pass, which
 the comparator's 10 ns delay and its hysteresis rule out.
+
+4.3 H-edge flops unknown in the cosimulation
+--------------------------------------------
+In the whole-circuit benches RST_N was low from the start of the
+transient, so the cosimulated controller saw no falling edge of it. The
+flops clocked by the gated clock still took their reset values at the
+clock edges during reset, but the two flops clocked by H kept an unknown
+value, the level register never took L again, and the switcher stayed
+at the lower pair of levels. The first ``model`` run with the changed
+controller gave 52.7 % of transistor efficiency at tt with 3 mA of
+inductor current against a 30 mA load. The silicon resets these flops
+by level, so only the benches changed: RST_N now starts high and falls
+at 2 ns. Neither ``ctrl_bench`` nor ``ctrl_reset`` can see this case,
+because in Icarus a reset that starts unknown gives the edge.

@@ -30,7 +30,7 @@ of the sign-off. The corners are defined in
 ``signoff/crossed/crossed.toml``.
 """ + TABLE
 
-CELLS = """.. Made by make controller_cells (measure/crossed.py) from the runs' output.
+CELLS = """.. Made by measure/crossed.py --kind cells from the runs' output (make controller_cells).
 
 ==============================================
 ermtrack sleep and quiescent, controller cells
@@ -39,10 +39,11 @@ ermtrack sleep and quiescent, controller cells
 The sign-off's ``sleep`` and ``quiescent`` decks were run with ``signoff
 sim`` with the controller as the Yosys netlist of ``rtl/etm_ctrl.sv`` on
 sky130_fd_sc_hd cells at transistor level (``spice/etm_top_cells.spice``)
-in place of the cosimulated controller, so the figures hold the cells'
-leakage and clock load. The stage and drivers are their extracted
-layouts and the other blocks are schematic. These runs are not part of
-the sign-off, which cosimulates the controller.
+in place of the cosimulated controller, so that their figures hold the
+cells' leakage and clock load. The stage and drivers are their extracted
+layouts and the other blocks are schematic. A run that does not finish
+within its time-out gives no figure. These runs are not part of the
+sign-off, which cosimulates the controller.
 """ + TABLE
 
 HEADERS = {"crossed": CROSSED, "cells": CELLS}

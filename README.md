@@ -201,6 +201,7 @@ The following commands cover the work.
 | `make results`     | writes the results table above from the last `signoff run` of `signoff/ermtrack.toml` |
 | `make plots`       | runs the `ripple` bench at five levels and the `wake` bench at tt, and writes `doc/ripple_vout.png` and `doc/wake_tt.png` (`make ripple_vout`, `make wake_tt` for one) |
 | `make characteristics` | writes `doc/characteristics.rst` for the datasheet from the last `signoff run` of `signoff/ermtrack.toml` (`RUN` names the run) |
+| `make controller_cells` | runs `sleep` and `quiescent` with the controller as the kit's cells at transistor level and writes `doc/controller_cells.rst` (over 30 minutes of CPU a run) |
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`).
 It runs the benches at the corners and with mismatch, and holds each figure to the
@@ -208,8 +209,8 @@ specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
 
 The tools used are ngspice (with d_cosim, Icarus and OSDI), OpenVAF, xschem, Magic, KLayout,
-Icarus Verilog, Python 3 with numpy, matplotlib and pytest, and the SKY130 PDK
-under `$PDK_ROOT`. `.ci/run` installs the Python packages and GNU time and runs
+Icarus Verilog, Yosys (with `read_slang`), the OpenROAD flow scripts under `$FLOW_HOME`,
+Python 3 with numpy, matplotlib and pytest, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages and GNU time and runs
 `make check` on a clean clone.
 
 ## 6. Layout of the repository
@@ -218,14 +219,17 @@ under `$PDK_ROOT`. `.ci/run` installs the Python packages and GNU time and runs
 |------------|--------------------------------------------------------------------|
 | `xschem/`  | leaf cells: la, isense, hcomp, lshift, gdrv, pstage, fcpre, bias   |
 | `layout/`  | Magic scripts that draw `pstage` and `gdrv`, and their merged extraction |
-| `spice/`   | `etm_core` (analog blocks wired) and `etm_top` (with the controller) |
+| `spice/`   | `etm_core` (analog blocks wired), `etm_top` (with the cosimulated controller) and `etm_top_cells` (with its cells) |
 | `rtl/`     | the controller in SystemVerilog                                    |
+| `verif/`   | the controller's self-checking bench, its reference model and its reset test |
+| `flow/`    | the controller's stock OpenROAD flow script, settings and constraints |
+| `syn/`     | Yosys script and netlister that put the controller on sky130_fd_sc_hd cells |
 | `model/`   | the averaged Verilog-A model, compiled by OpenVAF                  |
 | `benches/` | ngspice decks run by the sign-off tool, and the board model        |
 | `measure/` | Python measurements that the benches call, with tests in `tests/`  |
-| `signoff/` | the configurations, the locked limits and the pending list; `crossed/` holds the crossed corners, which CI does not run |
+| `signoff/` | the configurations, the locked limits and the pending list; `crossed/` and `cells/` hold configurations that CI does not run |
 | `tests/`   | tests of the measurements, their cases and the planted faults      |
-| `doc/`     | plan review, design notes, mismatch and crossed-corner pages, plots |
+| `doc/`     | datasheet, plan review, design notes, model, controller and record pages, plots |
 
 ![VOUT against the envelope at tt](doc/track_tt.png)
 
