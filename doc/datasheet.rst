@@ -2,9 +2,9 @@
 .. datasheet.rst    ermtrack envelope-tracking supply modulator
 .. ======================================================================
 
-==========================================
+===========================================
 ermtrack envelope-tracking supply modulator
-==========================================
+===========================================
 
 1. Description
 ==============
@@ -123,6 +123,15 @@ controller's own page (ermtrack controller).
 4. Electrical characteristics
 =============================
 
+The figures below come from one whole run of the sign-off, named under
+the tables. Every whole-circuit bench simulates ``pstage`` and ``gdrv``
+from their extracted layouts and every other block from its schematic,
+and cosimulates the controller in Icarus. The quiescent and power-down
+figures therefore leave out the controller's own supply current. Runs
+with the controller as the kit's cells at transistor level did not
+finish within an hour of CPU (page "ermtrack sleep and quiescent,
+controller cells"), and this is listed as unmet.
+
 .. include:: characteristics.rst
 
 5. Typical curves
@@ -189,4 +198,4 @@ envelope is compared with the transistors' in the same bench. The
 equations, the fitted parameters and the agreement are given in the
 model's page (ermtrack averaged model). Records too long for the
 sign-off use it: efficiency at back-off (``make backoff``) and multi-tone
-envelopes (``make multitone``, page "ermtrack multi-tone records").
+envelopes (``make multitone``, page "ermtrack multi-tone envelopes").

@@ -415,3 +415,134 @@ model (figures below) and not reviewed again.
      - The drift is taken between the two halves of the measured window,
        which starts 1 us after the envelope.
      - ``il_drift`` rows.
+
+4. Review of the controller change
+==================================
+
+The controller's H-edge flops (design failures, note 4.2) and the SHUTDOWN
+fix (note 4.1) were reviewed by a reviewer who had no part in them and who
+worked concrete cases through the RTL, the Yosys netlist and the routed
+block of ``ctrl_flow``. The reviewer ran Icarus gate-level runs of the
+routed block with delays from its parasitics at the ss and tt cell
+corners, and ngspice runs of ``lshift`` and ``gdrv`` with the ``pstage``
+schematic on the pulses that those runs gave, and of the kit's dfrtp_1
+for its resolution time. None of these runs is part of the sign-off,
+whose controller benches simulate the RTL alone.
+
+No fault was found in the asleep, reset and minimum-pulse cases: ``hcomp``
+holds H low while disabled, reset forces SLEEP before H can move, and
+``lshift`` filters runts of 0.5 ns or less. The five faults that were
+shown are listed in the following table. None is fixed in this build.
+Each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that would cover it
+   * - CR-17
+     - Built form, routed cells. An H edge that falls from 0.4 ns before
+       to 0.6 ns after CLK's rising edge reaches SA and SB through the
+       decode, but the level flop, which the gated clock reaches 0.87 ns
+       late, misses it and the level still moves at that edge. This was
+       run in Icarus on the routed block with the flow's SPEF timing at
+       ss_n40C_1v60. With L pending and H falling at the edge inside a
+       VIN/2 dwell, SA falls at 1.4 to 2.4 ns and rises again at 2.74 ns.
+       SB then pulses high from 2.79 to 3.89 ns. In a transistor run of
+       lshift and gdrv at ss_cold, an SB pulse of 1.1 ns turns Q3 off
+       (G3 reaches 0 V) and an SA pulse of 1.3 ns turns off the high
+       side of its pair, so both pairs commutate within 2.5 ns (FR-3).
+       At tt the window is 0.1 ns before to 0.4 ns after the edge, and
+       a 0.46 ns SB pulse still turns Q3 off. The edge flops can't help,
+       because the level flop samples H directly (H == h_q) with no time
+       to resolve before SA and SB. The RTL has no such window.
+     - medium
+     - Not built. Proposed: register a pending level move at the falling edge of the gated
+       clock. From that edge until one period after the move, the decode
+       holds H at its value there. The level moves only when the move
+       was pending and no H edge has come since the falling edge. An H
+       edge near the rising edge then moves no pair before the level
+       has settled. The cost is up to half a period of H latency, and
+       only before a level move.
+     - A gate-level timing run of the routed block (Icarus with the
+       flow's SDF at the slow and fast corners) that sweeps H in 0.1 ns
+       steps across the edge of a pending level move and checks the
+       one-period rule at SA and SB.
+   * - CR-18
+     - CR-13 fix, routed cells. When TRACK at (1,1) goes into SHUTDOWN,
+       SB falls 0.22 ns after SA and comes back 1.96 ns later
+       (ss_n40C_1v60 with SPEF). At tt it falls 0.08 ns after SA for
+       0.69 ns. The cause is that SB's TRACK term falls with the state
+       flop, while its SHUTDOWN term waits until from_top is set and
+       count has cleared through its 8-bit compare (count is not
+       cleared on the way into TRACK). At ss_cold, lshift and gdrv pass
+       the 1.96 ns hole and turn Q2 fully off (G2P reaches 3.03 V and
+       G2N -0.10 V). Both pairs therefore open at one edge on every
+       burst that ends at VIN. At tt the hole reaches gdrv's input but
+       does not move the gates.
+     - medium
+     - Not built. Proposed: clear count on entry to TRACK so that count == 0 does not switch
+       at that edge. Give SB a term that holds across the edge through
+       its output gate, for example a flop that is set while TRACK
+       shows (1,1) and cleared one period into SHUTDOWN.
+     - The gate-level timing run of CR-17, with a check for pulses on
+       SA and SB shorter than one period. A transistor run of lshift
+       and gdrv on each pulse that the run finds.
+   * - CR-19
+     - Built form, RTL. If H moves in the period before the edge at
+       which TRACK leaves for SHUTDOWN, H moves one pair and SHUTDOWN
+       moves the other at the edge. In an Icarus run of
+       ``rtl/etm_ctrl.sv`` from (1,1), H falling d = 0.5 to 6 ns before
+       that edge opens pair B at -d and pair A at the edge, d ns apart.
+       No rule spaces the first SHUTDOWN move from an H move, and
+       ``ctrl_bench`` checks the spacing only for level moves inside
+       TRACK, so it passes.
+     - medium
+     - Not built. Proposed: leave TRACK only at an edge that follows a period without an H
+       edge (``h_quiet``), waiting at most a few periods. The hold of
+       CR-17 then also covers this edge.
+     - ``ctrl_bench`` with the spacing check extended to every pair
+       move in TRACK and at its exit, and a directed case of H moving
+       just before EN's edge.
+   * - CR-20
+     - Routed cells. Yosys recodes ``state`` one-hot, both in
+       ``syn/etm_ctrl.tcl`` and in the flow's synthesis ("mapping auto
+       encoding to one-hot"). The result has five state flops with
+       SLEEP on a set flop, and the default branch that sends unused
+       codes to SHUTDOWN is dropped (DR-5). In a gate-level run of the
+       routed netlist, an upset that clears the state flops in WAKE
+       leaves every output low. The gated clock keeps running (190
+       edges in 3.8 us with EN low, which breaks the power-down budget
+       of DR-3), and EN going low and then high never wakes the
+       controller before RST_N. In the RTL, the default branch also
+       leaves ``from_top`` as it was. After a burst that ended at
+       (1,1), it would assert SB in the first SHUTDOWN period (found
+       by reading, not run).
+     - low
+     - Not built. Proposed: keep the binary code. Mark ``state`` with
+       ``(* fsm_encoding = "none" *)`` (or run ``synth -nofsm`` in both
+       scripts), and clear ``from_top`` in the default branch.
+     - The reset test run on the synthesised netlist as well, with a
+       directed state upset that must end in SLEEP and wake on EN.
+   * - CR-21
+     - Built form, cells at ss_cold. ``h_toggles_q`` samples the H-edge
+       flops once, and its compare goes straight into the level flop.
+       It has 17.5 ns to resolve (routed block, ss_n40C_1v60). A
+       transistor run of the kit's dfrtp_1 at ss, -40 C and 1.6 V gives
+       a resolution time constant of about 1.1 ns (44 ps at tt). That
+       makes about 4e-11 unresolved samples per H edge. At two H edges
+       per microsecond this is one every few hours of tracking, and
+       then the level flop samples an unresolved quiet check and drives
+       SA and SB directly. Either resolved value is a legal decision,
+       so only the slow or partial edge at SA and SB does harm.
+     - low
+     - Not built. Proposed: pass the edge flops through a second stage and take the quiet
+       check between stages that have both had a full period to
+       resolve. The cost is one period on each level move.
+     - A transistor run of dfrtp_1's resolution at ss_cold, with the
+       failure rate worked out from it and the routed block's slack on
+       the quiet check.
