@@ -181,7 +181,10 @@ and the comment lines that the deck preparation keeps, with ``pstage`` and
 model with that run's own fits, and the transistors' figure from the same
 run's whole-circuit record. The CPU time is that of the whole bench, block
 runs and both records included, on a shared machine. The row
-``model_agreement`` is met at all three corners.
+``model_agreement`` is met at all three corners. The ``model`` bench of the
+sign-off in ``.ci/run`` on a clean clone of commit 2a572aa, with the
+controller's H-edge flops and the benches' reset edge, gave the same
+efficiencies and differences to the digits printed.
 
 The window starts two envelope periods after the sine. The transistors'
 inductor current is still rising in it, because during the wake-up at

@@ -87,62 +87,68 @@ reason.
 |-----|-------|----|---------|--------|----------|--------|
 | function_tt | <= 40 mV | 16.58 |  |  |  | met |
 | tracking | <= 40 mV | 16.58 | 29.26 | 16.83 |  | met |
-| tracking_delay | <= 10 ns | 4.93 | 6.9 | 4.02 |  | met |
+| tracking_delay | <= 10 ns | 4.92 | 6.9 | 4.02 |  | met |
 | tracking_mismatch | <= 40 mV |  |  |  | 19.64 | met |
-| fc_balance | <= 10 % | 1.656 | 3.055 | 1.377 |  | met |
-| fc_balance_mismatch | <= 10 % |  |  |  | 2.651 | met |
-| efficiency | >= 50 % | 66.3 |  |  |  | met |
-| efficiency_stretch | >= 65 % | 66.3 |  |  |  | stretch, gates nothing |
-| ripple | <= 20 mV | 15.42 | 9.602 | 28.17 |  | pending, missed |
-| wakeup | <= 2 us | 1.028 | 1.286 | 0.9409 |  | met |
+| fc_balance | <= 10 % | 1.688 | 3.057 | 1.373 |  | met |
+| fc_balance_mismatch | <= 10 % |  |  |  | 2.654 | met |
+| efficiency | >= 50 % | 66.29 |  |  |  | met |
+| efficiency_stretch | >= 65 % | 66.29 |  |  |  | stretch, gates nothing |
+| ripple | <= 20 mV | 13.09 | 9.609 | 28.18 |  | pending, missed |
+| wakeup | <= 2 us | 1.028 | 1.286 | 0.9406 |  | met |
 | wakeup_mismatch | <= 2 us |  |  |  | 2.999 | pending, missed |
-| wakeup_stretch | <= 1 us | 1.028 | 1.286 | 0.9409 |  | stretch, gates nothing |
-| quiescent | <= 4 mA | 2.99 |  |  |  | met |
+| wakeup_stretch | <= 1 us | 1.028 | 1.286 | 0.9406 |  | stretch, gates nothing |
+| quiescent | <= 4 mA | 2.991 |  |  |  | met |
 | quiescent_mismatch | <= 4 mA |  |  |  | 3.641 | met |
-| power_down | <= 2 uA | 0.008298 | 0.01444 | 0.08842 |  | met |
+| power_down | <= 2 uA | 0.01194 | 0.01171 | 0.09312 |  | met |
 | la_phase_margin | >= 45 deg | 48.7 | 53.1 | 49.01 |  | met |
 | la_gain_margin | >= 10 dB | 18.41 | 17.32 | 19.66 |  | met |
 | bias_startup | <= 0.5 us | 0.1025 | 0.1034 | 0.4104 |  | met |
 | bias_startup_ramp | <= 5 % | 0 | 0.0001584 | 0 |  | met |
-| model_agreement | <= 3 pp |  |  |  |  | pending, missed |
-| logic_bench | <= 0 |  |  |  |  | pending, missed |
-| logic_bench_checks | >= 100 |  |  |  |  | pending, missed |
-| logic_reset | <= 0 |  |  |  |  | pending, missed |
-| logic_drc | <= 0 |  |  |  |  | pending, missed |
-| logic_antenna | <= 0 |  |  |  |  | pending, missed |
-| logic_setup | >= 0 ns |  |  |  |  | pending, missed |
-| logic_hold | >= 0 ns |  |  |  |  | pending, missed |
-| logic_derate | >= 5 % |  |  |  |  | pending, missed |
-| wakeup_charged | <= 2 us | 1.068 | 1.326 | 0.8807 |  | met |
+| model_agreement | <= 3 pp | 0.435 | 0.28 | 0.91 |  | met |
+| logic_bench | <= 0 | 0 |  |  |  | met |
+| logic_bench_checks | >= 100 | 2.556e+05 |  |  |  | met |
+| logic_reset | <= 0 | 0 |  |  |  | met |
+| logic_drc | <= 0 | 0 |  |  |  | met |
+| logic_antenna | <= 0 | 0 |  |  |  | met |
+| logic_setup | >= 0 ns | 0.3331 |  |  |  | met |
+| logic_hold | >= 0 ns | 0.0986 |  |  |  | met |
+| logic_derate | >= 5 % | 5 |  |  |  | met |
+| wakeup_charged | <= 2 us | 1.069 | 1.327 | 0.8813 |  | met |
 | precharge_error | <= 2 % | 0.8328 | 1.125 | 0.8387 |  | met |
 | precharge_done | <= 0.8 us | 0.3931 | 0.4379 | 0.3141 |  | met |
-| wakeup_overshoot | <= 5 % | 0.432 | 0.403 | 1.138 |  | met |
+| wakeup_overshoot | <= 5 % | 0.433 | 0.403 | 1.136 |  | met |
 | la_quiescent_mismatch | <= 3.3 mA |  |  |  | 2.628 | met |
 | la_offset_mismatch | >= -10 <= 10 mV |  |  |  | 6.262 | met |
 | la_slew_rise | >= 37 V/us | 68.83 | 38.59 | 90.38 |  | met |
 | la_slew_fall | >= 37 V/us | 76.75 | 45.61 | 85.85 |  | met |
-| fc_balance_dc | <= 10 % | 4.702 | 5.819 | 4.441 |  | met |
-| il_error | <= 5 % | 1.77 | 9.038 | 0.394 |  | pending, missed |
-| il_drift | <= 2 % | 1.225 | 5.847 | 2.013 |  | pending, missed |
-| twotone_il_error | <= 5 % | 2.989 | 0.133 | 8.717 |  | pending, missed |
-| twotone_il_drift | <= 2 % | 9.727 | 12.32 | 10.49 |  | pending, missed |
+| fc_balance_dc | <= 10 % | 4.664 | 5.692 | 4.501 |  | met |
+| il_error | <= 5 % | 1.805 | 9 | 0.533 |  | pending, missed |
+| il_drift | <= 2 % | 1.216 | 5.829 | 1.979 |  | pending, missed |
+| twotone_il_error | <= 5 % | 3.03 | 0.101 | 8.74 |  | pending, missed |
+| twotone_il_drift | <= 2 % | 9.744 | 12.3 | 10.35 |  | pending, missed |
 | twotone_tracking | <= 40 mV | 19.21 | 30.9 | 17.52 |  | met |
 | twotone_complete | >= 3.45 us | 3.45 | 3.45 | 3.45 |  | met |
 
-Run: extracted pstage and gdrv, other blocks schematic; signoff run signoff/ermtrack.toml of 2026-12-20 in the working tree on the design of commit 1a0f0a7 with the pending list of commit 80be2b5, SIGNOFF OPEN, 65 minutes on 8 cores; the mismatch column is the worst of the fixed-seed samples at tt.
+Run: extracted pstage and gdrv, other blocks schematic, controller cosimulated; .ci/run on a clean clone of commit 2a572aa on 2026-12-20, signoff run signoff/ermtrack.toml SIGNOFF OPEN, 67 minutes on 8 cores; the mismatch column is the worst of the fixed-seed samples at tt.
 <!-- end of results -->
 
-Every locked row of the modulator's function is now met at all three corners on
-this run: tracking 16.6 to 29.3 mV (at most 40) with 4.0 to 6.9 ns of delay,
-wake-up in 0.90 to 1.29 us with CF within 5 %, and CF within 1.4 to 3.1 % of VIN/2
-while tracking. Three rows are still missed and stand in `signoff/pending` with
-their attempts. Ripple reaches 22.7 to 28.2 mV at ff_hot, where the first cut met
-it with 15.3 mV, and two of the eight wake-up samples at tt and 0.8 V stay
-outside 5 % in the first balance swaps. The switcher's share of the load's mean
-current (rows `il_error` and `il_drift` of the project's own) is within 1.8 % at tt
-and ff_hot, with a drift of 2.01 % at ff_hot, and overshoots by 9 % at ss_cold. The sign-off took 427 core-minutes
-against the 150 planned, and a whole-circuit run with the drawn stage takes 10 to
-16 minutes of CPU.
+Every locked row of the modulator's function is met at all three corners on this
+run: tracking 16.6 to 29.3 mV (at most 40) with 4.0 to 6.9 ns of delay, wake-up in
+0.94 to 1.29 us with CF within 5 %, CF within 1.4 to 3.1 % of VIN/2 while tracking,
+and 66.3 % efficiency at tt. The averaged model's efficiency lies within 0.28 to
+0.91 percentage points of the transistors' at each corner, and the controller
+passes its bench (255,562 checks), its reset test and the stock OpenROAD flow
+with 0.33 ns of setup and 0.10 ns of hold slack. Two locked rows are still missed
+and stand in `signoff/pending` with their attempts. Ripple reaches 22.6 to 28.2 mV
+at ff_hot, and two of the eight wake-up samples at tt and 0.8 V stay outside 5 %
+in the first balance swaps. The switcher's share of the load's mean current
+(rows `il_error` and `il_drift` of the project's own) is within 1.8 % at tt and
+ff_hot and overshoots by 9 % at ss_cold. The quiescent and power-down figures leave
+out the controller's own current, because runs with its cells at transistor level
+did not finish within an hour of CPU (`controller_cells`). The sign-off took 437
+core-minutes against the 150 planned.
+
+The datasheet (`doc/datasheet.rst`) gives the same figures with its typical curves.
 
 The flying capacitor is 56 nF (20 mohm ESR, 0.4 nH ESL, scaled by the corner's
 `cfscale`). The largest value that keeps the precharge inside the wake-up row is
