@@ -74,7 +74,9 @@ switch node up or down one level. The level-select comparator picks the
 pair of levels (0 and VIN/2, or VIN/2 and VIN) from VOUT against VIN/2,
 with its threshold moved down by about 88 mV for every mA that the
 amplifier sources on average, so the switcher takes over the load's mean
-current. The following table gives the switch state for positive
+current. These two figures are the ``model`` bench's fits at tt to the
+schematic of ``hcomp`` and ``isense``, from the sign-off run named in
+section 4. The following table gives the switch state for positive
 inductor current.
 
 =====  ===  ======================  =====  =================================
@@ -142,7 +144,10 @@ controller cells"), and this is listed as unmet.
 
 The figure below shows VOUT against the envelope at tt. It comes from the
 transistors, with ``pstage`` and ``gdrv`` as their extracted layouts and
-every other block as its schematic (``make sim``).
+every other block as its schematic, and is drawn by
+``measure/plot_track.py`` from the ``track`` run at tt of the sign-off
+run named in section 4 (``make sim`` draws it again from a run of its
+own).
 
 .. image:: track_tt.png
 
@@ -160,8 +165,9 @@ averaged model with the parameters fitted at tt (``make backoff``, page
 -----------------------
 
 The figure below shows the output ripple at DC against VOUT at tt. It
-comes from the transistors, with the extracted stage and drivers
-(``make plots``).
+comes from the transistors, with the extracted stage and drivers and
+the other blocks schematic, from the run of ``make ripple_vout`` named in
+its caption.
 
 .. image:: ripple_vout.png
 
@@ -170,7 +176,8 @@ comes from the transistors, with the extracted stage and drivers
 
 The figure below shows VOUT and CF from enable at tt, for targets of 0.8
 and 2.4 V. It comes from the transistors, with the extracted stage and
-drivers (``make plots``).
+drivers and the other blocks schematic, from the run of ``make wake_tt``
+named in its caption.
 
 .. image:: wake_tt.png
 
@@ -182,7 +189,10 @@ The power stage and its gate drivers are drawn by Magic scripts
 generators, deep n-wells and guard rings. Both pass DRC in Magic and
 KLayout and match their schematics in Netgen. They are simulated in
 every whole-circuit bench from their C-only extractions, the stage's
-fingers merged. The stage covers 277,078 um2 and one driver 25,565 um2.
+fingers merged. In ``signoff/pstage.toml`` and ``signoff/gdrv.toml`` of
+the sign-off run named in section 4 both end SIGNOFF PASS, the stage
+covers 277,078 um2 and one driver 25,565 um2. The pictures are drawn by
+``make pictures`` from the layouts.
 
 .. image:: pstage_layout.png
 

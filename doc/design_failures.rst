@@ -305,8 +305,9 @@ capacitance) is named as the cell's ``extracted`` netlist.
 4. Controller
 =============
 
-The figures of this section come from ``ctrl_bench`` in Icarus, with
-the controller against its reference model.
+The figures of notes 4.1 and 4.2 come from ``ctrl_bench`` in Icarus,
+with the controller against its reference model, and those of notes 4.3
+to 4.5 from whole-circuit runs of ``signoff sim`` at tt.
 
 4.1 Stale SB in SHUTDOWN
 ------------------------
@@ -339,3 +340,47 @@ inductor current against a 30 mA load. The silicon resets these flops
 by level, so only the benches changed: RST_N now starts high and falls
 at 2 ns. Neither ``ctrl_bench`` nor ``ctrl_reset`` can see this case,
 because in Icarus a reset that starts unknown gives the edge.
+
+4.4 Controller cells a million times too small
+----------------------------------------------
+The kit's standard-cell netlists give w and l as "650000u", which the
+kit's scale of 1e-6 takes to 0.65 um. The first netlister wrote them as
+"0.65u", which the same scale made 0.65 pm, and the quiescent run with the
+cells did not finish in 20 minutes. ``syn/cells_to_spice.py`` now writes
+plain microns, with its junction estimates in the same units, and its
+test holds the values.
+
+4.5 Controller cells too slow for the sign-off
+----------------------------------------------
+With the controller's 147 cells (about 1,600 transistors) at transistor
+level, neither ``quiescent`` nor ``sleep`` finished within 60 minutes of
+CPU at tt. ngspice spends about 90 s expanding the cells' device
+subcircuits, and each clock edge takes 7 to 10 Newton iterations a time
+point against 2.5 without the clock. Nine quiescent and three sleep runs
+would take CI past its 2 hours, so the sign-off still cosimulates the
+controller there and ``make controller_cells`` keeps the record. Not
+fixed.
+
+5. Averaged model
+=================
+
+The figures of this section come from the ``model`` bench while it was
+being built.
+
+5.1 Controller not loaded in the model's record
+-----------------------------------------------
+ngspice leaves ``$ROOT`` unexpanded inside the d_cosim arguments of a deck
+that a command bench runs itself, so the first whole-circuit record ran
+with no controller. The bench now inlines every ``$ROOT`` include with its
+path filled in before it runs a deck.
+
+5.2 Level-select sweep short of VIN/2
+-------------------------------------
+The level-select fit swept VENV over a fixed range, which at ff_hot
+(VIN = 3.6 V) did not reach VIN/2, and the fit failed. The sweep is now
+centred on each corner's VIN/2.
+
+5.3 Model's tanh
+----------------
+OpenVAF's compiled ``tanh`` returns nan for large arguments, which stopped
+the model's record. The model clamps the argument of every ``tanh``.

@@ -19,11 +19,13 @@ without overshoot or switch stress at wake-up.
 ```
 
 The buck is steered by the amplifier's own output current, which `isense` copies
-at 1/50 on the output gates. When that current leaves a window of +-4 mA, `hcomp`
-steps the switch node up or down one level. The level-select comparator picks the
-pair of levels (0 and VIN/2, or VIN/2 and VIN) from VOUT against VIN/2, with its
-threshold moved down by about 69 mV for every mA that the amplifier sources on
-average (two RC sections of 250 ns each filter the sensed current). A mean
+at 1/50 on the output gates. When that current leaves a window of about +-4.7 mA,
+`hcomp` steps the switch node up or down one level. The level-select comparator
+picks the pair of levels (0 and VIN/2, or VIN/2 and VIN) from VOUT against VIN/2,
+with its threshold moved down by about 88 mV for every mA that the amplifier
+sources on average (two RC sections of 250 ns each filter the sensed current).
+The two figures are the `model` bench's fits at tt to the schematic of `hcomp` and
+`isense`, in the run under the results table. A mean
 sourcing current therefore brings in the upper pair earlier, and the switcher
 takes over the load's mean current instead of leaving it in the amplifier. The
 controller (`rtl/etm_ctrl.sv`, cosimulated by d_cosim in Icarus) holds the VIN/2
@@ -152,14 +154,17 @@ The datasheet (`doc/datasheet.rst`) gives the same figures with its typical curv
 
 The flying capacitor is 56 nF (20 mohm ESR, 0.4 nH ESL, scaled by the corner's
 `cfscale`). The largest value that keeps the precharge inside the wake-up row is
-estimated at about 105 nF at ss_cold, by scaling the `precharge` bench's 0.41 us to
-its 0.8 us row. The smallest that keeps `fc_balance_dc` within 10 % is estimated at
-19 nF from the `ripple` run at ss_cold and 2.4 V (4.78 % at 56 nF), or 37 nF if the
-balance loop's latency on silicon is 75 ns rather than the 30 to 40 ns seen in the
-cosimulation. Neither bound was swept in the whole circuit.
+estimated at about 105 nF at ss_cold, by scaling the `precharge` bench's 0.41 us
+(the run under the table) to its 0.8 us row. The smallest that keeps
+`fc_balance_dc` within 10 % was estimated at 19 nF from the `ripple` run at ss_cold
+and 2.4 V of the earlier sign-off run of commit 1a0f0a7 (4.78 % at 56 nF, extracted
+stage and drivers, other blocks schematic), or 37 nF if the balance loop's latency
+on silicon is 75 ns rather than the 30 to 40 ns seen in the cosimulation. The run
+under the table gives at most 5.69 % (ss_cold, 1.65 V). Neither bound was swept in
+the whole circuit.
 
-The drawn power stage and its drivers pass their own sign-off (`signoff/pstage.toml`,
-`signoff/gdrv.toml`): zero DRC errors in KLayout and Magic, an LVS match, the
+In the same run the drawn power stage and its drivers pass their own sign-off
+(`signoff/pstage.toml`, `signoff/gdrv.toml`, SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match, the
 largest on-resistance at 60 mA of 1.154 ohm at tt, 1.320 ohm at ss_cold and
 1.178 ohm at ff_hot (C-only extraction, so no metal resistance), and dead times of
 2.13 to 3.66 ns over the corners. The stage covers 277,078 um2 and one driver
