@@ -72,7 +72,7 @@ $(CONTROLLER): rtl/etm_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # ----------------------------------------------------------------------
-# Controller as the kit's cells, for the sleep and quiescent benches
+# Controller as the kit's cells, for make controller_cells
 # ----------------------------------------------------------------------
 $(BUILD)/syn/etm_ctrl.v: rtl/etm_ctrl.sv syn/openroad_clkgate_hd.v syn/etm_ctrl.tcl
 	@mkdir -p $(@D)

@@ -41,13 +41,7 @@ module ctrl_reset;
 
     // An unknown register counts as an unknown output too, because the
     // decode's default branch shows an unknown state as zeros in Icarus.
-    function automatic logic [127:0] registers();
-        return {dut.state, dut.count, dut.precharging, dut.awake, dut.from_top,
-                dut.en_sync, dut.rdy_sync, dut.done_sync, dut.h_sync, dut.b_sync,
-                dut.bhi_sync, dut.blo_sync, dut.level, dut.level_q, dut.h_q,
-                dut.h_rise_toggle, dut.h_fall_toggle, dut.h_toggles_q,
-                dut.middle_q, dut.phase_held, dut.swapping, dut.swap_count};
-    endfunction
+    `include "ctrl_registers.svh"
 
     int unknown_registers = 0;
 

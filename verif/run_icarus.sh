@@ -9,7 +9,7 @@ top=${1:?usage: run_icarus.sh BENCH}
 work=$(realpath -m "${SIGNOFF_DIR:-$root/build/verif/$top}")
 mkdir -p "$work"
 
-iverilog -g2012 -Wall -s "$top" -o "$work/$top.vvp" \
+iverilog -g2012 -Wall -I "$root/verif" -s "$top" -o "$work/$top.vvp" \
     "$root/rtl/etm_ctrl.sv" "$root/verif/etm_ctrl_model.sv" "$root/verif/$top.sv"
 vvp -n "$work/$top.vvp" > "$work/$top.log"
 cat "$work/$top.log"
