@@ -4,7 +4,7 @@
 
 CELLS      := lshift gdrv pstage fcpre la isense hcomp bias
 DRAWN      := pstage gdrv
-XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC   := xschem/xschemrc
 BUILD      := build
 NETLISTS   := $(CELLS:%=$(BUILD)/spice/%.spice)
 CONTROLLER := $(BUILD)/rtl/etm_ctrl.vvp
@@ -17,7 +17,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magi
 LAYOUTS    := $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%_merged.spice)
 PICTURES   := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlists layout pictures rtl model sim la_mismatch backoff multitone plots ripple_vout wake_tt \
+.PHONY: all netlists layout pictures rtl model sim la_mismatch fccomp_mismatch backoff multitone plots ripple_vout wake_tt \
         check test results characteristics crossed controller_cells clean
 
 all: netlists layout rtl model
@@ -36,10 +36,15 @@ model: $(MODEL)
 # xschem keeps its state in HOME, so each build has its own.
 $(BUILD)/spice/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(BUILD)/xschem_home/.xschem
-	HOME=$(abspath $(BUILD)/xschem_home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(abspath $(BUILD)/xschem_home) xschem -n -s -q -x --rcfile $(abspath $(XSCHEMRC)) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<)
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# fcpre places three copies of the balance comparator, whose subcircuit
+# xschem writes into fcpre's netlist. fccomp is not a cell of its own, so
+# the sign-off reads exactly one definition of it.
+$(BUILD)/spice/fcpre.spice: xschem/fccomp.sch xschem/fccomp.sym xschem/xschemrc
 
 # ----------------------------------------------------------------------
 # Drawn cells from Magic
@@ -144,6 +149,12 @@ doc/wake_tt.png: $(PLOT_RUNS)/wake_tt/spec/values.csv measure/plot_wake.py measu
 la_mismatch: all
 	-signoff sim signoff/ermtrack.toml la_mismatch --corner tt --samples 30 --out $(BUILD)/la_mismatch
 	$(PYTHON) -m measure.mismatch_table $(BUILD)/la_mismatch/spec/values.csv doc/la_mismatch.rst
+
+# doc/fccomp_mismatch.rst is committed; this target makes it again from
+# 30 samples of the balance comparators' bench, misses included.
+fccomp_mismatch: all
+	-signoff sim signoff/ermtrack.toml fccomp_mismatch --corner tt --samples 30 -j 2 --out $(BUILD)/fccomp_mismatch
+	$(PYTHON) -m measure.fccomp_table $(BUILD)/fccomp_mismatch doc/fccomp_mismatch.rst
 
 # ----------------------------------------------------------------------
 # Model records outside CI
