@@ -81,7 +81,7 @@ RPCFN  cfn_q  CFN    {rpin}
 .control
 set num_threads=1
 save v(cfp) v(cfn) v(b) v(bhi) v(blo) v(vdd18) v(board) i(vmib) i(vmvin)
-+ v(xdut.pt_p025) v(xdut.nt_p025)
++ v(xdut.pt_p055) v(xdut.nt_p055)
 tran 1n 9u 0 4n
 let logic_mid = v(vdd18)[0] / 2
 let half = v(board)[0] / 2
@@ -89,7 +89,7 @@ let vcf = v(cfp) - v(cfn)
 
 meas tran ib_a avg i(vmib) from=0.9u to=1u
 meas tran ivin_a avg i(vmvin) from=0.9u to=1u
-meas tran vcf_bridge find vcf when v(xdut.pt_p025)=v(xdut.nt_p025) cross=1 td=0.9u
+meas tran vcf_bridge find vcf when v(xdut.pt_p055)=v(xdut.nt_p055) cross=1 td=0.9u
 meas tran vcf_b_rise find vcf when v(b)=$&logic_mid rise=1 td=0.9u
 meas tran vcf_b_fall find vcf when v(b)=$&logic_mid fall=1 td=0.9u
 meas tran vcf_bhi_rise find vcf when v(bhi)=$&logic_mid rise=1 td=0.9u
