@@ -384,3 +384,47 @@ centred on each corner's VIN/2.
 ----------------
 OpenVAF's compiled ``tanh`` returns nan for large arguments, which stopped
 the model's record. The model clamps the argument of every ``tanh``.
+
+6. Balance comparators
+======================
+
+The figures of this section come from the ``precharge`` and
+``fccomp_mismatch`` benches on the schematic at tt, with mismatch samples
+where they are named.
+
+6.1 DONE from two comparators
+-----------------------------
+DONE was PRE and B and not BHI, taken from two comparators whose
+thresholds lay 1.8 % of VIN/2 apart while each had about 2 % of offset
+(one sigma). On some mismatch samples BHI tripped before B, so DONE
+never rose and CF cycled between charge and discharge until the
+controller's time-out. DONE is now set by two latches that record B at
+each level while PRE is high. CF charges while only the low one is set
+and discharges while only the high one is set, so the precharge ends at
+the first crossing of B in the direction in which CF is driven, and BHI
+and BLO play no part in it.
+
+6.2 Balance comparator offset
+-----------------------------
+With a 4 um by 1 um input pair and 1 um loads, the trip points of B, BHI
+and BLO spread by 2.2 to 2.4 % of VIN/2 (one sigma over 9 samples),
+because the bridge passes only 0.34 of CF to the comparator. The three
+copies are now one cell, ``fccomp``, with a 32 um by 2 um pair and
+L = 2 um loads, which brings the spread to 0.6 to 0.75 % over 30 samples.
+
+6.3 Tap lag from the larger pair
+--------------------------------
+The larger pair's gate capacitance made the bridge taps lag CF by some
+30 ns. Retuning the tap capacitors alone left the precharge very
+sensitive to them: top capacitors of 14 um and 15 um ended the precharge
+2.0 % above and 2.2 % below VIN/2. The bridge legs are now four times
+wider, which divides the tap impedance, and this sensitivity, by four.
+
+6.4 CF series resistance at the end of the precharge
+----------------------------------------------------
+While CF charges at 250 mA, the 0.12 ohm of its ESR and two pins adds
+30 mV (1.8 % of VIN/2) to the voltage that the bridge sees, so a
+comparator without delay ends the precharge that much short. The top
+capacitors are sized so that the taps lead CF by the comparator's delay
+less 0.12 ohm times CF (6.7 ns). The precharge then ends within 0.6 % of
+VIN/2 at every corner, both when charging and when discharging at 70 mA.
