@@ -10,8 +10,14 @@ la loop gain and margins
 .param rpin  = 50m
 .param ron   = 2.4
 
-* LX sits where the buck carries the load's DC current, so the amplifier idles
-.param vlx   = {vset*(1 + (ldcr + rpin + ron)/rload)}
+* LX sits where the buck carries the load's DC current, so the amplifier
+* idles. The control loop below shifts it so that the amplifier sources or
+* sinks each of the currents in the list.
+.param rpath = {ldcr + rpin + ron}
+.param vlx   = {vset*(1 + rpath/rload)}
+.csparam vset  = {vset}
+.csparam rload = {rload}
+.csparam rpath = {rpath}
 
 * ------------------------------------------------------------------
 * Supplies and pins
@@ -74,30 +80,52 @@ RPLX   plx    LX_B   {rpin}
 * ------------------------------------------------------------------
 .control
 set num_threads=1
-ac dec 100 1e3 3e9
+save v(vout) v(vfb)
 
-let loop = -v(vout)/v(vfb)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-* Walk to the first point below 0 dB and interpolate the phase there.
-* A .meas would print its own line, so vector indexing is used instead.
-let index = 1
-while loop_db[index] > 0
-  let index = index + 1
+* Output currents, sourcing positive
+set currents = ( -50m -20m -5m 0 5m 20m 50m )
+
+let worst_phase = 1e3
+let worst_gain = 1e3
+foreach current $currents
+  let vlx_now = vset + rpath*(vset/rload - $current)
+  alter vlx dc = vlx_now
+  ac dec 100 1e3 3e9
+
+  let loop = -v(vout)/v(vfb)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+
+  * Walk to the first point below 0 dB and interpolate the phase there.
+  * A .meas would print its own line, so vector indexing is used instead.
+  let index = 1
+  while loop_db[index] > 0
+    let index = index + 1
+  end
+  let above = loop_db[index - 1]
+  let below = loop_db[index]
+  let fraction = above/(above - below)
+  let phase_cross = loop_deg[index - 1] + fraction*(loop_deg[index] - loop_deg[index - 1])
+  let phase_margin = 180 + phase_cross
+  let crossing = frequency[index - 1]
+
+  * Take the largest gain wherever the phase is beyond -180 deg, so a
+  * curve that never reaches -180 deg reads as 200 dB of margin.
+  let beyond = loop_deg lt -180
+  let gain_beyond = loop_db*beyond - 200*(1 - beyond)
+  let gain_margin = -vecmax(gain_beyond)
+
+  echo "output current $current A: crossing $&crossing Hz, phase margin $&phase_margin deg, gain margin $&gain_margin dB"
+  if phase_margin < worst_phase
+    let worst_phase = phase_margin
+  end
+  if gain_margin < worst_gain
+    let worst_gain = gain_margin
+  end
+  destroy all
 end
-let above = loop_db[index - 1]
-let below = loop_db[index]
-let fraction = above/(above - below)
-let phase_cross = loop_deg[index - 1] + fraction*(loop_deg[index] - loop_deg[index - 1])
-let phase_margin = 180 + phase_cross
 
-* Take the largest gain wherever the phase is beyond -180 deg, so a
-* curve that never reaches -180 deg reads as 200 dB of margin.
-let beyond = loop_deg lt -180
-let gain_beyond = loop_db*beyond - 200*(1 - beyond)
-let gain_margin = -vecmax(gain_beyond)
-
-echo "phase_margin_deg = $&phase_margin"
-echo "gain_margin_db = $&gain_margin"
+echo "phase_margin_deg = $&worst_phase"
+echo "gain_margin_db = $&worst_gain"
 .endc
 .end
