@@ -26,14 +26,14 @@ C {lab_pin.sym} 140 170 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} 100 200 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 140 230 0 1 {name=l3 lab=NB}
 C {lab_pin.sym} 140 200 0 1 {name=l4 lab=VSS}
-T {IB diode, 20 uA, L = 2 for matching} 540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 200 0 0 {name=MB0 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {IB diode, 20 uA, L = 2 for matching, W for sink headroom} 540 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 200 0 0 {name=MB0 W=16 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l5 lab=NB}
 C {lab_pin.sym} 480 200 0 0 {name=l6 lab=NB}
 C {lab_pin.sym} 520 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 520 200 0 1 {name=l8 lab=VSS}
 T {20 uA, L = 2 as MB0} 920 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 200 0 0 {name=MB1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 200 0 0 {name=MB1 W=16 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 1 {name=l9 lab=BP}
 C {lab_pin.sym} 860 200 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 900 230 0 1 {name=l11 lab=VSS}
@@ -50,20 +50,20 @@ C {lab_pin.sym} 1660 230 0 1 {name=l17 lab=BNC}
 C {lab_pin.sym} 1620 200 0 0 {name=l18 lab=BP}
 C {lab_pin.sym} 1660 170 0 1 {name=l19 lab=VIN}
 C {lab_pin.sym} 1660 200 0 1 {name=l20 lab=VIN}
-T {cascode gate 1.5 V} 2060 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 200 0 0 {name=MBNC W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {cascode gate, 100 mV on M5 to M8 at every corner} 2060 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 200 0 0 {name=MBNC W=1.1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2040 170 0 1 {name=l21 lab=BNC}
 C {lab_pin.sym} 2000 200 0 0 {name=l22 lab=BNC}
 C {lab_pin.sym} 2040 230 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 2040 200 0 1 {name=l24 lab=VSS}
 T {10 uA} 160 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 500 0 0 {name=MB3 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 500 0 0 {name=MB3 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 470 0 1 {name=l25 lab=BPC}
 C {lab_pin.sym} 100 500 0 0 {name=l26 lab=NB}
 C {lab_pin.sym} 140 530 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 140 500 0 1 {name=l28 lab=VSS}
-T {cascode gate VIN-1.7 V} 540 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 500 0 0 {name=MBPC W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cascode gate, 100 mV on M9 to M12 at every corner} 540 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 500 0 0 {name=MBPC W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 530 0 1 {name=l29 lab=BPC}
 C {lab_pin.sym} 480 500 0 0 {name=l30 lab=BPC}
 C {lab_pin.sym} 520 470 0 1 {name=l31 lab=VIN}
@@ -71,68 +71,68 @@ C {lab_pin.sym} 520 500 0 1 {name=l32 lab=VIN}
 T {----------------------------------
   Input stage and folded cascode
 ----------------------------------} 40 640 0 0 0.3 0.3 {}
-T {tail 400 uA, equal to the fold sinks for slew} 160 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 800 0 0 {name=MT W=184 L=1 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {tail 460 uA, equal to the fold sinks for slew} 160 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 800 0 0 {name=MT W=208 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 830 0 1 {name=l33 lab=TS}
 C {lab_pin.sym} 100 800 0 0 {name=l34 lab=BP}
 C {lab_pin.sym} 140 770 0 1 {name=l35 lab=VIN}
 C {lab_pin.sym} 140 800 0 1 {name=l36 lab=VIN}
-T {VFB/2 side} 540 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 800 0 0 {name=M1 W=200 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {VFB/2 side, L = 1 for lower gm and matching} 540 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 800 0 0 {name=M1 W=200 L=1 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 830 0 1 {name=l37 lab=XA}
 C {lab_pin.sym} 480 800 0 0 {name=l38 lab=FBD}
 C {lab_pin.sym} 520 770 0 1 {name=l39 lab=TS}
 C {lab_pin.sym} 520 800 0 1 {name=l40 lab=TS}
-T {VENV/2 side} 920 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 800 0 0 {name=M2 W=200 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {VENV/2 side, L = 1 for lower gm and matching} 920 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 800 0 0 {name=M2 W=200 L=1 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 830 0 1 {name=l41 lab=XB}
 C {lab_pin.sym} 860 800 0 0 {name=l42 lab=END}
 C {lab_pin.sym} 900 770 0 1 {name=l43 lab=TS}
 C {lab_pin.sym} 900 800 0 1 {name=l44 lab=TS}
-T {fold sink 400 uA, sets the gate slew} 1300 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 800 0 0 {name=M5 W=77 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {fold sink 460 uA, sets the gate slew, L as MB0} 1300 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 800 0 0 {name=M5 W=368 L=2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 770 0 1 {name=l45 lab=XA}
 C {lab_pin.sym} 1240 800 0 0 {name=l46 lab=NB}
 C {lab_pin.sym} 1280 830 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1280 800 0 1 {name=l48 lab=VSS}
-T {fold sink 400 uA, sets the gate slew} 1680 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 800 0 0 {name=M6 W=77 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {fold sink 460 uA, sets the gate slew, L as MB0} 1680 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 800 0 0 {name=M6 W=368 L=2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1660 770 0 1 {name=l49 lab=XB}
 C {lab_pin.sym} 1620 800 0 0 {name=l50 lab=NB}
 C {lab_pin.sym} 1660 830 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1660 800 0 1 {name=l52 lab=VSS}
-T {cascode, 200 uA} 2060 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 800 0 0 {name=M7 W=34 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {cascode 230 uA, wide for headroom at ff_hot} 2060 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 800 0 0 {name=M7 W=136 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2040 770 0 1 {name=l53 lab=AB}
 C {lab_pin.sym} 2000 800 0 0 {name=l54 lab=BNC}
 C {lab_pin.sym} 2040 830 0 1 {name=l55 lab=XA}
 C {lab_pin.sym} 2040 800 0 1 {name=l56 lab=VSS}
-T {cascode, 200 uA} 160 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 1100 0 0 {name=M8 W=34 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {cascode 230 uA, wide for headroom at ff_hot} 160 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 1100 0 0 {name=M8 W=136 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 140 1070 0 1 {name=l57 lab=GN}
 C {lab_pin.sym} 100 1100 0 0 {name=l58 lab=BNC}
 C {lab_pin.sym} 140 1130 0 1 {name=l59 lab=XB}
 C {lab_pin.sym} 140 1100 0 1 {name=l60 lab=VSS}
-T {mirror at half the MPO density, so AT sits at GP} 540 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1100 0 0 {name=M9 W=500 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {mirror, small to keep its pole above 150 MHz} 540 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1100 0 0 {name=M9 W=250 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 1130 0 1 {name=l61 lab=YA}
 C {lab_pin.sym} 480 1100 0 0 {name=l62 lab=AT}
 C {lab_pin.sym} 520 1070 0 1 {name=l63 lab=VIN}
 C {lab_pin.sym} 520 1100 0 1 {name=l64 lab=VIN}
-T {mirror at half the MPO density, so AT sits at GP} 920 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1100 0 0 {name=M10 W=500 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {mirror, small to keep its pole above 150 MHz} 920 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1100 0 0 {name=M10 W=250 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 1130 0 1 {name=l65 lab=YB}
 C {lab_pin.sym} 860 1100 0 0 {name=l66 lab=AT}
 C {lab_pin.sym} 900 1070 0 1 {name=l67 lab=VIN}
 C {lab_pin.sym} 900 1100 0 1 {name=l68 lab=VIN}
-T {cascode} 1300 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1100 0 0 {name=M11 W=66 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cascode, wide for headroom at ff_hot} 1300 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1100 0 0 {name=M11 W=220 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 1130 0 1 {name=l69 lab=AT}
 C {lab_pin.sym} 1240 1100 0 0 {name=l70 lab=BPC}
 C {lab_pin.sym} 1280 1070 0 1 {name=l71 lab=YA}
 C {lab_pin.sym} 1280 1100 0 1 {name=l72 lab=VIN}
-T {cascode} 1680 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1100 0 0 {name=M12 W=66 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cascode, wide for headroom at ff_hot} 1680 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1100 0 0 {name=M12 W=220 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1660 1130 0 1 {name=l73 lab=GP}
 C {lab_pin.sym} 1620 1100 0 0 {name=l74 lab=BPC}
 C {lab_pin.sym} 1660 1070 0 1 {name=l75 lab=YB}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1620 1700 0 0 {name=l102 lab=FN1}
 C {lab_pin.sym} 1660 1730 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1660 1700 0 1 {name=l104 lab=VSS}
 T {48 uA, L = 2 for matching} 2060 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1700 0 0 {name=MB5 W=19.4 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1700 0 0 {name=MB5 W=38.8 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2040 1670 0 1 {name=l105 lab=FP}
 C {lab_pin.sym} 2000 1700 0 0 {name=l106 lab=NB}
 C {lab_pin.sym} 2040 1730 0 1 {name=l107 lab=VSS}
@@ -221,21 +221,21 @@ C {lab_pin.sym} 520 2270 0 1 {name=l121 lab=VOUT}
 C {lab_pin.sym} 480 2300 0 0 {name=l122 lab=GN}
 C {lab_pin.sym} 520 2330 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 520 2300 0 1 {name=l124 lab=VSS}
-T {Miller} 920 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2300 0 0 {name=CCP model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+T {Miller, small for the rising slew} 920 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2300 0 0 {name=CCP model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 2270 0 1 {name=l125 lab=VOUT}
 C {lab_pin.sym} 880 2330 0 1 {name=l126 lab=CPB}
-T {zero nulling, 1.5 k} 1300 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1260 2300 0 0 {name=RCP L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {zero nulling, 0.5 k for gain margin when sourcing} 1300 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 2300 0 0 {name=RCP L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 2270 0 1 {name=l127 lab=CPB}
 C {lab_pin.sym} 1260 2330 0 1 {name=l128 lab=GP}
 C {lab_pin.sym} 1240 2300 0 0 {name=l129 lab=VSS}
-T {Miller} 1680 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 2300 0 0 {name=CCN model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+T {Miller, large for phase margin at idle} 1680 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 2300 0 0 {name=CCN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 2270 0 1 {name=l130 lab=VOUT}
 C {lab_pin.sym} 1640 2330 0 1 {name=l131 lab=CNB}
-T {zero nulling, 1.5 k} 2060 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2020 2300 0 0 {name=RCN L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {zero nulling, 1 k} 2060 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2020 2300 0 0 {name=RCN L=1 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 2270 0 1 {name=l132 lab=CNB}
 C {lab_pin.sym} 2020 2330 0 1 {name=l133 lab=GN}
 C {lab_pin.sym} 2000 2300 0 0 {name=l134 lab=VSS}
