@@ -19,8 +19,10 @@ the NB and BP reference diodes and the stack current sources have
 L = 2 um. Every matched device is drawn as its own instance, because
 copies made with ``m`` share one mismatch draw.
 
-The offset is dominated by the input pair and the fold mirror once the
-divider resistors are 1.41 um wide.
+The offset is dominated by the fold mirror (M9 and M10), which is kept
+small so that its gate pole stays well above the loop's phase crossover
+when the amplifier sources current. The input pair, the fold sinks and
+the divider resistors follow.
 
 2. Results
 ==========
@@ -29,16 +31,17 @@ The following table gives the amplifier's own supply current and its
 offset at a 1.0 V envelope, unloaded except for 100 pF, over 30
 fixed-seed mismatch samples at tt. The bench holds the bias, ``isense``
 and ``hcomp`` as in the circuit. The idle-current limit is the
-amplifier's share of the 4 mA quiescent limit, and the offset limit
-(either sign) is the 3 sigma offset allowed in the tracking budget.
+amplifier's share of the 4 mA quiescent limit and is held by the worst
+sample. The offset limit (either sign) is the 3 sigma offset allowed in
+the tracking budget and is held by the mean plus or minus three sigma.
 
-+---------------------+------+-------+-------+--------+-------+--------+
-| Figure              | Unit | Mean  | Sigma | Worst  | Limit | Status |
-+=====================+======+=======+=======+========+=======+========+
-| Idle current        | mA   | 2.489 | 0.195 | 2.966  | 3.3   | met    |
-+---------------------+------+-------+-------+--------+-------+--------+
-| Offset, VOUT - VENV | mV   | 0.572 | 5.369 | 10.719 | 10    | missed |
-+---------------------+------+-------+-------+--------+-------+--------+
++---------------------+------+-------+-------+-------+--------+-------+--------+
+| Figure              | Unit | Mean  | Sigma | Worst | Judged | Limit | Status |
++=====================+======+=======+=======+=======+========+=======+========+
+| Idle current        | mA   | 2.456 | 0.194 | 2.941 | 2.941  | 3.3   | met    |
++---------------------+------+-------+-------+-------+--------+-------+--------+
+| Offset, VOUT - VENV | mV   | 1.157 | 5.347 | –     | 17.199 | 10    | missed |
++---------------------+------+-------+-------+-------+--------+-------+--------+
 
 Run: ``make la_mismatch`` (bench ``la_mismatch``, schematic netlists,
-30 samples at tt) on commit d69db6b.
+30 samples at tt) on commit 29ebdc0.

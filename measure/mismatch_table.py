@@ -4,6 +4,7 @@
 """Write doc/la_mismatch.rst from the spec/values.csv of a mismatch run."""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,9 +13,11 @@ import numpy as np
 
 from measure.results_table import ResultsError, load_values
 
+# The idle current is judged on its worst sample, the offset on three sigma
+# about its mean, as the rows of the configuration judge them.
 ROWS = [
-    ("la_quiescent_mismatch", "Idle current", "mA", 3.3),
-    ("la_offset_mismatch", "Offset, VOUT - VENV", "mV", 10.0),
+    ("la_quiescent_mismatch", "Idle current", "mA", 3.3, "worst"),
+    ("la_offset_mismatch", "Offset, VOUT - VENV", "mV", 10.0, "3sigma"),
 ]
 
 HEADER = """\
@@ -39,8 +42,10 @@ the NB and BP reference diodes and the stack current sources have
 L = 2 um. Every matched device is drawn as its own instance, because
 copies made with ``m`` share one mismatch draw.
 
-The offset is dominated by the input pair and the fold mirror once the
-divider resistors are 1.41 um wide.
+The offset is dominated by the fold mirror (M9 and M10), which is kept
+small so that its gate pole stays well above the loop's phase crossover
+when the amplifier sources current. The input pair, the fold sinks and
+the divider resistors follow.
 
 2. Results
 ==========
@@ -49,8 +54,9 @@ The following table gives the amplifier's own supply current and its
 offset at a 1.0 V envelope, unloaded except for 100 pF, over {count}
 fixed-seed mismatch samples at tt. The bench holds the bias, ``isense``
 and ``hcomp`` as in the circuit. The idle-current limit is the
-amplifier's share of the 4 mA quiescent limit, and the offset limit
-(either sign) is the 3 sigma offset allowed in the tracking budget.
+amplifier's share of the 4 mA quiescent limit and is held by the worst
+sample. The offset limit (either sign) is the 3 sigma offset allowed in
+the tracking budget and is held by the mean plus or minus three sigma.
 
 """
 
@@ -62,25 +68,54 @@ Run: ``make la_mismatch`` (bench ``la_mismatch``, schematic netlists,
 
 def spread(entries):
     """(count, mean, sigma, worst) of the mismatch samples; worst is the largest magnitude."""
-    samples = np.array([value for where, value, _ in entries if "sample" in where])
+    samples = np.array([value for where, value, _ in entries if re.search(r"sample \d+$", where)])
     if samples.size < 2:
         raise ResultsError(f"{samples.size} mismatch samples, at least 2 are needed")
     worst = samples[np.argmax(np.abs(samples))]
     return samples.size, float(samples.mean()), float(samples.std(ddof=1)), float(worst)
 
 
+def bounds(entries):
+    """(count, mean, sigma) from a row judged on three sigma, whose values are mean - 3 sigma and mean + 3 sigma."""
+    found = []
+    for where, value, _ in entries:
+        match = re.search(r"3sigma of (\d+) samples", where)
+        if match:
+            found.append((int(match.group(1)), value))
+    if len(found) != 2 or found[0][0] != found[1][0]:
+        raise ResultsError(f"expected the two 3 sigma bounds of one run, found {len(found)}")
+    low, high = sorted(value for _, value in found)
+    return found[0][0], (low + high) / 2, (high - low) / 6
+
+
+def judged(mean, sigma, worst, statistic):
+    """The figure that a row holds to its limit, as a magnitude."""
+    if statistic == "worst":
+        return abs(worst)
+    if statistic == "3sigma":
+        return abs(mean) + 3 * sigma
+    raise ResultsError(f"unknown statistic {statistic!r}")
+
+
 def table(values):
     """The results table in reStructuredText grid form."""
     lines = []
     counts = set()
-    for row, label, unit, limit in ROWS:
+    for row, label, unit, limit, statistic in ROWS:
         if row not in values:
             raise ResultsError(f"row {row} not in the run's values")
-        count, mean, sigma, worst = spread(values[row])
+        if statistic == "3sigma":
+            count, mean, sigma = bounds(values[row])
+            worst_text = "–"
+            figure = judged(mean, sigma, None, statistic)
+        else:
+            count, mean, sigma, worst = spread(values[row])
+            worst_text = f"{worst:.3f}"
+            figure = judged(mean, sigma, worst, statistic)
         counts.add(count)
-        status = "met" if abs(worst) <= limit else "missed"
-        lines.append((label, unit, f"{mean:.3f}", f"{sigma:.3f}", f"{worst:.3f}", f"{limit:g}", status))
-    heads = ("Figure", "Unit", "Mean", "Sigma", "Worst", "Limit", "Status")
+        status = "met" if figure <= limit else "missed"
+        lines.append((label, unit, f"{mean:.3f}", f"{sigma:.3f}", worst_text, f"{figure:.3f}", f"{limit:g}", status))
+    heads = ("Figure", "Unit", "Mean", "Sigma", "Worst", "Judged", "Limit", "Status")
     widths = [max(len(cell) for cell in column) for column in zip(heads, *lines)]
     rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
 
