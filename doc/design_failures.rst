@@ -384,3 +384,63 @@ centred on each corner's VIN/2.
 ----------------
 OpenVAF's compiled ``tanh`` returns nan for large arguments, which stopped
 the model's record. The model clamps the argument of every ``tanh``.
+
+6. Amplifier at its loaded points
+=================================
+
+The figures of this section come from the ``la_sat``, ``la_loop``,
+``la_slew`` and ``la_mismatch`` benches on the schematic, run with
+``signoff sim`` at the corners named, and from the crossed corners of
+``make crossed``.
+
+6.1 Cascodes out of saturation at ff_hot
+----------------------------------------
+At ff_hot the constant-gm bias doubles the fold current, and M7, M8, M11
+and M12 sat 97 to 134 mV below their Vdsat. The loop gain fell and the
+closed-loop output impedance gained a resistive floor of 2.0 ohm at
+1 MHz, against 0.33 ohm at tt. The cascode gate diodes had been sized for
+the first fold current, and MBNC at L = 2 um did not follow the threshold
+shift of the L = 0.5 um cascodes over process. The NB density is now
+halved, the fold sinks have L = 2 um as their reference, the cascodes are
+three to four times wider, and MBNC (L = 1 um) and MBPC were resized at
+all three corners. The smallest margin is 107 mV (M5 at ss_cold) and the
+floor at ff_hot is 0.27 ohm.
+
+6.2 Gain margin with the amplifier sourcing
+-------------------------------------------
+With the amplifier sourcing 50 mA the gain margin was 7.1 dB at tt. The
+1.5 kohm nulling resistor puts a zero near 73 MHz, which the output pole
+cancels at idle. Once MPO's transconductance rises the output pole moves
+up, the zero flattens the gain beyond the crossover, and the poles of the
+gate node and of the fold mirror near 150 MHz are reached above 0 dB.
+RCP is now 0.5 kohm, the fold mirror has half its width, the input pair
+has L = 1 um for a lower transconductance, and CCN is larger than CCP.
+The worst gain margin over -50 to +50 mA is 12.8 dB at the sign-off
+corners.
+
+6.3 Phase margin with 100 pF alone at ss_cold_rc_low
+----------------------------------------------------
+At idle with 100 pF alone the phase margin is set by the output pole,
+and at ss_cold_rc_low (MIM capacitance 11 % low, bias current high) it is
+42.4 deg. Every change tried that raised it (larger CCN, lower input
+transconductance, more fold current with less Miller capacitance) either
+lowered the crossover, which raises the output impedance that sets the
+ripple, or lowered the rising slew at ss_cold. Not fixed.
+
+6.4 Offset over mismatch
+------------------------
+The offset over 30 samples has a sigma of 5.35 mV, so three sigma is
+17.2 mV against the tracking budget's 10 mV. A sensitivity run puts
+3.9 mV of that sigma in the fold mirror (M9, M10), 2.4 mV in the input
+pair, 1.5 mV in the fold sinks and about 1.4 mV in the dividers. Source
+resistors of 0.35 to 0.6 kohm on the fold mirror halve its share, but
+they take 0.1 to 0.2 V of the PMOS headroom at ff_hot, which left M7 and
+M12 below their 100 mV margin. A longer input pair lowered the loop's
+crossover and raised the output impedance. Not fixed.
+
+6.5 ngspice has no strcat
+-------------------------
+The saturation bench builds each device's ``@m`` vector name in a loop.
+ngspice-45 has no ``strcat`` and does not end a ``$device`` name at a
+dot, so the name is written as ``@m.xla.x{$device}.msky130...[vds]`` in a
+``set`` and read back with ``let vds = $name``.
