@@ -8,14 +8,14 @@
 * ----------------------------------------------------------------------
 * la: enable switch, NB diode and every device on NB
 .subckt la_input IB EN ENB VIN VSS
-XMEN   IB  EN  NB  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMB0   NB  NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=16   nf=2  ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMOFF1 NB  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMB1   VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=16   nf=2  ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMB3   VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4    nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMEN   IB  EN  NB  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4    nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMB0   NB  NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=16   nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+XMOFF1 NB  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1    nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMB1   VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=16   nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+XMB3   VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1   W=4    nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 XM5    VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=368  nf=16 ad=53.36 as=60.03 pd=372.64 ps=419.22
 XM6    VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=368  nf=16 ad=53.36 as=60.03 pd=372.64 ps=419.22
-XMB5   VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=38.8 nf=4  ad=5.626 as=8.439 pd=39.96 ps=59.94
+XMB5   VIN NB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2   W=38.8 nf=4  ad=5.626 as=8.439 pd=39.96  ps=59.94
 .ends la_input
 
 * hcomp: IB diode and its nine mirrors
