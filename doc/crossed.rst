@@ -83,97 +83,97 @@ of the sign-off. The corners are defined in
        row precharge_done, met on the schematic: 0.478362 us (at most 0.8) at ff_hot_rc_high cfstart=1.3; 2 values from 0.45773 to 0.47836
    * - ``la_loop``
      - ss_hot
-     - la_loop ss_hot rload=50 vset=0.6: phase_margin_deg=78.523, gain_margin_db=17.088
+     - la_loop ss_hot rload=50 vset=0.6: phase_margin_deg=78.81, gain_margin_db=16.303
 
-       la_loop ss_hot rload=50 vset=1.5: phase_margin_deg=78.31, gain_margin_db=17.041
+       la_loop ss_hot rload=50 vset=1.5: phase_margin_deg=78.734, gain_margin_db=16.249
 
-       la_loop ss_hot rload=50 vset=2.4: phase_margin_deg=78.475, gain_margin_db=16.877
+       la_loop ss_hot rload=50 vset=2.4: phase_margin_deg=78.897, gain_margin_db=16.082
 
-       la_loop ss_hot rload=1000000.0 vset=0.6: phase_margin_deg=53.376, gain_margin_db=13.718
+       la_loop ss_hot rload=1000000.0 vset=0.6: phase_margin_deg=56.17, gain_margin_db=14.15
 
-       la_loop ss_hot rload=1000000.0 vset=1.5: phase_margin_deg=53.017, gain_margin_db=14.905
+       la_loop ss_hot rload=1000000.0 vset=1.5: phase_margin_deg=56.016, gain_margin_db=15.412
 
-       la_loop ss_hot rload=1000000.0 vset=2.4: phase_margin_deg=52.149, gain_margin_db=16.876
+       la_loop ss_hot rload=1000000.0 vset=2.4: phase_margin_deg=55.21, gain_margin_db=16.081
 
-       row la_phase_margin, met on the schematic: 52.1492 deg (at least 45) at ss_hot rload=1000000.0 vset=2.4; 6 values from 52.149 to 78.523
+       row la_phase_margin, met on the schematic: 55.2099 deg (at least 45) at ss_hot rload=1000000.0 vset=2.4; 6 values from 55.21 to 78.897
 
-       row la_gain_margin, met on the schematic: 13.7183 dB (at least 10) at ss_hot rload=1000000.0 vset=0.6; 6 values from 13.718 to 17.088
+       row la_gain_margin, met on the schematic: 14.1504 dB (at least 10) at ss_hot rload=1000000.0 vset=0.6; 6 values from 14.15 to 16.303
    * - ``la_loop``
      - ff_cold_low
-     - la_loop ff_cold_low rload=50 vset=0.6: phase_margin_deg=71.082, gain_margin_db=15.36
+     - la_loop ff_cold_low rload=50 vset=0.6: phase_margin_deg=72.048, gain_margin_db=16.338
 
-       la_loop ff_cold_low rload=50 vset=1.5: phase_margin_deg=70.962, gain_margin_db=16.412
+       la_loop ff_cold_low rload=50 vset=1.5: phase_margin_deg=72.028, gain_margin_db=17.069
 
-       la_loop ff_cold_low rload=50 vset=2.4: phase_margin_deg=71.405, gain_margin_db=18.898
+       la_loop ff_cold_low rload=50 vset=2.4: phase_margin_deg=72.341, gain_margin_db=18.201
 
-       la_loop ff_cold_low rload=1000000.0 vset=0.6: phase_margin_deg=47.068, gain_margin_db=12.19
+       la_loop ff_cold_low rload=1000000.0 vset=0.6: phase_margin_deg=50.627, gain_margin_db=13.455
 
-       la_loop ff_cold_low rload=1000000.0 vset=1.5: phase_margin_deg=46.57, gain_margin_db=13.311
+       la_loop ff_cold_low rload=1000000.0 vset=1.5: phase_margin_deg=50.216, gain_margin_db=14.338
 
-       la_loop ff_cold_low rload=1000000.0 vset=2.4: phase_margin_deg=45.833, gain_margin_db=15.449
+       la_loop ff_cold_low rload=1000000.0 vset=2.4: phase_margin_deg=49.329, gain_margin_db=16.138
 
-       row la_phase_margin, met on the schematic: 45.8333 deg (at least 45) at ff_cold_low rload=1000000.0 vset=2.4; 6 values from 45.833 to 71.405
+       row la_phase_margin, met on the schematic: 49.3288 deg (at least 45) at ff_cold_low rload=1000000.0 vset=2.4; 6 values from 49.329 to 72.341
 
-       row la_gain_margin, met on the schematic: 12.1901 dB (at least 10) at ff_cold_low rload=1000000.0 vset=0.6; 6 values from 12.19 to 18.898
+       row la_gain_margin, met on the schematic: 13.4551 dB (at least 10) at ff_cold_low rload=1000000.0 vset=0.6; 6 values from 13.455 to 18.201
    * - ``la_loop``
      - ss_cold_rc_low
-     - la_loop ss_cold_rc_low rload=50 vset=0.6: phase_margin_deg=70.536, gain_margin_db=15.902
+     - la_loop ss_cold_rc_low rload=50 vset=0.6: phase_margin_deg=71.486, gain_margin_db=16.391
 
-       la_loop ss_cold_rc_low rload=50 vset=1.5: phase_margin_deg=70.482, gain_margin_db=16.604
+       la_loop ss_cold_rc_low rload=50 vset=1.5: phase_margin_deg=71.544, gain_margin_db=17.554
 
-       la_loop ss_cold_rc_low rload=50 vset=2.4: phase_margin_deg=70.975, gain_margin_db=18.868
+       la_loop ss_cold_rc_low rload=50 vset=2.4: phase_margin_deg=71.924, gain_margin_db=17.977
 
-       la_loop ss_cold_rc_low rload=1000000.0 vset=0.6: phase_margin_deg=42.875, gain_margin_db=12.598
+       la_loop ss_cold_rc_low rload=1000000.0 vset=0.6: phase_margin_deg=46.041, gain_margin_db=13.491
 
-       la_loop ss_cold_rc_low rload=1000000.0 vset=1.5: phase_margin_deg=42.967, gain_margin_db=13.545
+       la_loop ss_cold_rc_low rload=1000000.0 vset=1.5: phase_margin_deg=46.244, gain_margin_db=14.478
 
-       la_loop ss_cold_rc_low rload=1000000.0 vset=2.4: phase_margin_deg=42.38, gain_margin_db=15.199
+       la_loop ss_cold_rc_low rload=1000000.0 vset=2.4: phase_margin_deg=45.559, gain_margin_db=16.209
 
-       row la_phase_margin, missed on the schematic: 42.3802 deg (at least 45) at ss_cold_rc_low rload=1000000.0 vset=2.4; 6 values from 42.38 to 70.975, 3 outside
+       row la_phase_margin, met on the schematic: 45.5593 deg (at least 45) at ss_cold_rc_low rload=1000000.0 vset=2.4; 6 values from 45.559 to 71.924
 
-       row la_gain_margin, met on the schematic: 12.5979 dB (at least 10) at ss_cold_rc_low rload=1000000.0 vset=0.6; 6 values from 12.598 to 18.868
+       row la_gain_margin, met on the schematic: 13.491 dB (at least 10) at ss_cold_rc_low rload=1000000.0 vset=0.6; 6 values from 13.491 to 17.977
    * - ``la_loop``
      - ff_hot_rc_high
-     - la_loop ff_hot_rc_high rload=50 vset=0.6: phase_margin_deg=78.819, gain_margin_db=16.573
+     - la_loop ff_hot_rc_high rload=50 vset=0.6: phase_margin_deg=79.139, gain_margin_db=16.569
 
-       la_loop ff_hot_rc_high rload=50 vset=1.5: phase_margin_deg=78.515, gain_margin_db=17.286
+       la_loop ff_hot_rc_high rload=50 vset=1.5: phase_margin_deg=78.94, gain_margin_db=16.522
 
-       la_loop ff_hot_rc_high rload=50 vset=2.4: phase_margin_deg=78.419, gain_margin_db=17.182
+       la_loop ff_hot_rc_high rload=50 vset=2.4: phase_margin_deg=78.903, gain_margin_db=16.414
 
-       la_loop ff_hot_rc_high rload=1000000.0 vset=0.6: phase_margin_deg=59.255, gain_margin_db=13.382
+       la_loop ff_hot_rc_high rload=1000000.0 vset=0.6: phase_margin_deg=61.986, gain_margin_db=13.844
 
-       la_loop ff_hot_rc_high rload=1000000.0 vset=1.5: phase_margin_deg=58.491, gain_margin_db=14.17
+       la_loop ff_hot_rc_high rload=1000000.0 vset=1.5: phase_margin_deg=61.506, gain_margin_db=14.714
 
-       la_loop ff_hot_rc_high rload=1000000.0 vset=2.4: phase_margin_deg=57.806, gain_margin_db=15.559
+       la_loop ff_hot_rc_high rload=1000000.0 vset=2.4: phase_margin_deg=60.941, gain_margin_db=15.787
 
-       row la_phase_margin, met on the schematic: 57.8064 deg (at least 45) at ff_hot_rc_high rload=1000000.0 vset=2.4; 6 values from 57.806 to 78.819
+       row la_phase_margin, met on the schematic: 60.941 deg (at least 45) at ff_hot_rc_high rload=1000000.0 vset=2.4; 6 values from 60.941 to 79.139
 
-       row la_gain_margin, met on the schematic: 13.3822 dB (at least 10) at ff_hot_rc_high rload=1000000.0 vset=0.6; 6 values from 13.382 to 17.286
+       row la_gain_margin, met on the schematic: 13.844 dB (at least 10) at ff_hot_rc_high rload=1000000.0 vset=0.6; 6 values from 13.844 to 16.569
    * - ``la_slew``
      - ss_hot
-     - la_slew ss_hot: rise10=2.0876e-07, rise90=2.3182e-07, fall90=7.0769e-07, fall10=7.2773e-07, rise_v_per_us=62.452, fall_v_per_us=71.843
+     - la_slew ss_hot: rise10=2.0947e-07, rise90=2.34e-07, fall90=7.0837e-07, fall10=7.2979e-07, rise_v_per_us=58.699, fall_v_per_us=67.247
 
-       row la_slew_rise, met on the schematic: 62.4515 V/us (at least 37) at ss_hot
+       row la_slew_rise, met on the schematic: 58.6986 V/us (at least 37) at ss_hot
 
-       row la_slew_fall, met on the schematic: 71.8427 V/us (at least 37) at ss_hot
+       row la_slew_fall, met on the schematic: 67.2473 V/us (at least 37) at ss_hot
    * - ``la_slew``
      - ff_cold_low
-     - la_slew ff_cold_low: rise10=2.0779e-07, rise90=2.2868e-07, fall90=7.0614e-07, fall10=7.2397e-07, rise_v_per_us=68.918, fall_v_per_us=80.788
+     - la_slew ff_cold_low: rise10=2.0853e-07, rise90=2.3035e-07, fall90=7.0682e-07, fall10=7.2545e-07, rise_v_per_us=65.999, fall_v_per_us=77.272
 
-       row la_slew_rise, met on the schematic: 68.9183 V/us (at least 37) at ff_cold_low
+       row la_slew_rise, met on the schematic: 65.9993 V/us (at least 37) at ff_cold_low
 
-       row la_slew_fall, met on the schematic: 80.7877 V/us (at least 37) at ff_cold_low
+       row la_slew_fall, met on the schematic: 77.2715 V/us (at least 37) at ff_cold_low
    * - ``la_slew``
      - ss_cold_rc_low
-     - la_slew ss_cold_rc_low: rise10=2.0744e-07, rise90=2.2629e-07, fall90=7.0614e-07, fall10=7.2309e-07, rise_v_per_us=76.394, fall_v_per_us=84.968
+     - la_slew ss_cold_rc_low: rise10=2.0818e-07, rise90=2.2803e-07, fall90=7.068e-07, fall10=7.2444e-07, rise_v_per_us=72.532, fall_v_per_us=81.648
 
-       row la_slew_rise, met on the schematic: 76.3938 V/us (at least 37) at ss_cold_rc_low
+       row la_slew_rise, met on the schematic: 72.532 V/us (at least 37) at ss_cold_rc_low
 
-       row la_slew_fall, met on the schematic: 84.9678 V/us (at least 37) at ss_cold_rc_low
+       row la_slew_fall, met on the schematic: 81.6484 V/us (at least 37) at ss_cold_rc_low
    * - ``la_slew``
      - ff_hot_rc_high
-     - la_slew ff_hot_rc_high: rise10=2.0896e-07, rise90=2.3139e-07, fall90=7.0657e-07, fall10=7.2772e-07, rise_v_per_us=64.189, fall_v_per_us=68.077
+     - la_slew ff_hot_rc_high: rise10=2.0966e-07, rise90=2.3367e-07, fall90=7.0717e-07, fall10=7.2959e-07, rise_v_per_us=59.973, fall_v_per_us=64.247
 
-       row la_slew_rise, met on the schematic: 64.1889 V/us (at least 37) at ff_hot_rc_high
+       row la_slew_rise, met on the schematic: 59.973 V/us (at least 37) at ff_hot_rc_high
 
-       row la_slew_fall, met on the schematic: 68.0774 V/us (at least 37) at ff_hot_rc_high
+       row la_slew_fall, met on the schematic: 64.247 V/us (at least 37) at ff_hot_rc_high

@@ -414,29 +414,33 @@ cancels at idle. Once MPO's transconductance rises the output pole moves
 up, the zero flattens the gain beyond the crossover, and the poles of the
 gate node and of the fold mirror near 150 MHz are reached above 0 dB.
 RCP is now 0.5 kohm, the fold mirror has half its width, the input pair
-has L = 1 um for a lower transconductance, and CCN is larger than CCP.
-The worst gain margin over -50 to +50 mA is 12.8 dB at the sign-off
+has L = 1.5 um for a lower transconductance, and CCN is larger than CCP.
+The worst gain margin over -50 to +50 mA is 13.8 dB at the sign-off
 corners.
 
 6.3 Phase margin with 100 pF alone at ss_cold_rc_low
 ----------------------------------------------------
-At idle with 100 pF alone the phase margin is set by the output pole,
-and at ss_cold_rc_low (MIM capacitance 11 % low, bias current high) it is
-42.4 deg. Every change tried that raised it (larger CCN, lower input
-transconductance, more fold current with less Miller capacitance) either
-lowered the crossover, which raises the output impedance that sets the
-ripple, or lowered the rising slew at ss_cold. Not fixed.
+At idle with 100 pF alone the phase margin is set by the output pole.
+At ss_cold_rc_low (MIM capacitance 11 % low, bias current high) it was
+42.4 deg with an L = 1 um input pair. Every change that raises it (larger
+CCN, lower input transconductance, more fold current with less Miller
+capacitance) either lowers the crossover, which raises the output
+impedance that sets the ripple, or lowers the rising slew at ss_cold. The
+L = 1.5 um pair gives 45.6 deg there. The crossover at tt (idle, 100 pF
+alone) is then 24 MHz, against 38 MHz before the changes of this section
+and 29 MHz with the L = 1 um pair, whose output impedance at 1 MHz was
+13 % lower. The margin is thin.
 
 6.4 Offset over mismatch
 ------------------------
-The offset over 30 samples has a sigma of 5.35 mV, so three sigma is
-17.2 mV against the tracking budget's 10 mV. A sensitivity run puts
-3.9 mV of that sigma in the fold mirror (M9, M10), 2.4 mV in the input
-pair, 1.5 mV in the fold sinks and about 1.4 mV in the dividers. Source
-resistors of 0.35 to 0.6 kohm on the fold mirror halve its share, but
-they take 0.1 to 0.2 V of the PMOS headroom at ff_hot, which left M7 and
-M12 below their 100 mV margin. A longer input pair lowered the loop's
-crossover and raised the output impedance. Not fixed.
+The offset over 30 samples has a sigma of 5.09 mV, so the mean plus
+three sigma is 16.3 mV against the tracking budget's 10 mV. A
+sensitivity run puts 4.4 mV of that sigma in the fold mirror (M9, M10),
+1.7 mV in the fold sinks, 1.6 mV in the input pair and about 0.7 mV in
+the dividers. The mirror is kept small for the gain margin when sourcing
+(note 6.2). Source resistors of 0.35 to 0.6 kohm on it halve its share,
+but they take 0.1 to 0.2 V of the PMOS headroom at ff_hot, which left M7
+and M12 below their 100 mV margin. Not fixed.
 
 6.5 ngspice has no strcat
 -------------------------
