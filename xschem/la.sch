@@ -77,14 +77,14 @@ C {lab_pin.sym} 140 830 0 1 {name=l33 lab=TS}
 C {lab_pin.sym} 100 800 0 0 {name=l34 lab=BP}
 C {lab_pin.sym} 140 770 0 1 {name=l35 lab=VIN}
 C {lab_pin.sym} 140 800 0 1 {name=l36 lab=VIN}
-T {VFB/2 side, long for lower gm and matching} 540 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 800 0 0 {name=M1 W=300 L=1.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {VFB/2 side, L = 0.75 for lower gm} 540 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 800 0 0 {name=M1 W=200 L=0.75 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 830 0 1 {name=l37 lab=XA}
 C {lab_pin.sym} 480 800 0 0 {name=l38 lab=FBD}
 C {lab_pin.sym} 520 770 0 1 {name=l39 lab=TS}
 C {lab_pin.sym} 520 800 0 1 {name=l40 lab=TS}
-T {VENV/2 side, long for lower gm and matching} 920 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 800 0 0 {name=M2 W=300 L=1.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {VENV/2 side, L = 0.75 for lower gm} 920 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 800 0 0 {name=M2 W=200 L=0.75 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 830 0 1 {name=l41 lab=XB}
 C {lab_pin.sym} 860 800 0 0 {name=l42 lab=END}
 C {lab_pin.sym} 900 770 0 1 {name=l43 lab=TS}
@@ -244,13 +244,13 @@ T {at 1010 um per device. isense copies one 40 um finger.} 2400 2280 0 0 0.2 0.2
 T {---------------------
   Feedback dividers
 ---------------------} 40 2440 0 0 0.3 0.3 {}
-T {36 k, 2.85 um wide for matching} 160 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 120 2600 0 0 {name=R1E L=318.6 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {36 k, 1.41 um wide for matching} 160 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 120 2600 0 0 {name=R1E L=157 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 2570 0 1 {name=l135 lab=VENV}
 C {lab_pin.sym} 120 2630 0 1 {name=l136 lab=END}
 C {lab_pin.sym} 100 2600 0 0 {name=l137 lab=VSS}
-T {36 k, 2.85 um wide for matching} 540 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 500 2600 0 0 {name=R2E L=318.6 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {36 k, 1.41 um wide for matching} 540 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 2600 0 0 {name=R2E L=157 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 2570 0 1 {name=l138 lab=END}
 C {lab_pin.sym} 500 2630 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 480 2600 0 0 {name=l140 lab=VSS}
@@ -258,8 +258,8 @@ T {speed-up} 920 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2600 0 0 {name=C1E model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 2570 0 1 {name=l141 lab=VENV}
 C {lab_pin.sym} 880 2630 0 1 {name=l142 lab=END}
-T {speed-up, less M2 Cgs, sets the loop's divider at 1/2} 1300 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2600 0 0 {name=C2E model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+T {speed-up, less M2 Cgs} 1300 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2600 0 0 {name=C2E model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 2570 0 1 {name=l143 lab=END}
 C {lab_pin.sym} 1260 2630 0 1 {name=l144 lab=VSS}
 T {The dividers have no enable switch. A switched divider left END at VENV} 2400 2540 0 0 0.2 0.2 {}
@@ -273,13 +273,13 @@ C {lab_pin.sym} 1660 2570 0 1 {name=l145 lab=END}
 C {lab_pin.sym} 1620 2600 0 0 {name=l146 lab=SSG}
 C {lab_pin.sym} 1660 2630 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 1660 2600 0 1 {name=l148 lab=VSS}
-T {36 k, 2.85 um wide for matching} 2060 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2020 2600 0 0 {name=R1F L=318.6 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {36 k, 1.41 um wide for matching} 2060 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2020 2600 0 0 {name=R1F L=157 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 2570 0 1 {name=l149 lab=VFB}
 C {lab_pin.sym} 2020 2630 0 1 {name=l150 lab=FBD}
 C {lab_pin.sym} 2000 2600 0 0 {name=l151 lab=VSS}
-T {36 k, 2.85 um wide for matching} 160 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 120 2900 0 0 {name=R2F L=318.6 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {36 k, 1.41 um wide for matching} 160 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 120 2900 0 0 {name=R2F L=157 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 2870 0 1 {name=l152 lab=FBD}
 C {lab_pin.sym} 120 2930 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 100 2900 0 0 {name=l154 lab=VSS}
@@ -287,8 +287,8 @@ T {speed-up} 540 2940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 2900 0 0 {name=C1F model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 2870 0 1 {name=l155 lab=VFB}
 C {lab_pin.sym} 500 2930 0 1 {name=l156 lab=FBD}
-T {speed-up, less M1 Cgs, sets the loop's divider at 1/2} 920 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2900 0 0 {name=C2F model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+T {speed-up, less M1 Cgs} 920 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2900 0 0 {name=C2F model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 2870 0 1 {name=l157 lab=FBD}
 C {lab_pin.sym} 880 2930 0 1 {name=l158 lab=VSS}
 T {soft-start gate, weak pull-up} 1300 2940 0 0 0.2 0.2 {}
