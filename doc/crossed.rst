@@ -83,97 +83,97 @@ of the sign-off. The corners are defined in
        row precharge_done, met on the schematic: 0.478362 us (at most 0.8) at ff_hot_rc_high cfstart=1.3; 2 values from 0.45773 to 0.47836
    * - ``la_loop``
      - ss_hot
-     - la_loop ss_hot rload=50 vset=0.6: phase_margin_deg=78.81, gain_margin_db=16.303
+     - la_loop ss_hot rload=50 vset=0.6: phase_margin_deg=76.587, gain_margin_db=16.244
 
-       la_loop ss_hot rload=50 vset=1.5: phase_margin_deg=78.734, gain_margin_db=16.249
+       la_loop ss_hot rload=50 vset=1.5: phase_margin_deg=76.517, gain_margin_db=17.22
 
-       la_loop ss_hot rload=50 vset=2.4: phase_margin_deg=78.897, gain_margin_db=16.082
+       la_loop ss_hot rload=50 vset=2.4: phase_margin_deg=76.759, gain_margin_db=17.059
 
-       la_loop ss_hot rload=1000000.0 vset=0.6: phase_margin_deg=56.17, gain_margin_db=14.15
+       la_loop ss_hot rload=1000000.0 vset=0.6: phase_margin_deg=50.235, gain_margin_db=12.726
 
-       la_loop ss_hot rload=1000000.0 vset=1.5: phase_margin_deg=56.016, gain_margin_db=15.412
+       la_loop ss_hot rload=1000000.0 vset=1.5: phase_margin_deg=49.941, gain_margin_db=13.927
 
-       la_loop ss_hot rload=1000000.0 vset=2.4: phase_margin_deg=55.21, gain_margin_db=16.081
+       la_loop ss_hot rload=1000000.0 vset=2.4: phase_margin_deg=49.267, gain_margin_db=16.334
 
-       row la_phase_margin, met on the schematic: 55.2099 deg (at least 45) at ss_hot rload=1000000.0 vset=2.4; 6 values from 55.21 to 78.897
+       row la_phase_margin, met on the schematic: 49.2675 deg (at least 45) at ss_hot rload=1000000.0 vset=2.4; 6 values from 49.267 to 76.759
 
-       row la_gain_margin, met on the schematic: 14.1504 dB (at least 10) at ss_hot rload=1000000.0 vset=0.6; 6 values from 14.15 to 16.303
+       row la_gain_margin, met on the schematic: 12.7265 dB (at least 10) at ss_hot rload=1000000.0 vset=0.6; 6 values from 12.726 to 17.22
    * - ``la_loop``
      - ff_cold_low
-     - la_loop ff_cold_low rload=50 vset=0.6: phase_margin_deg=72.048, gain_margin_db=16.338
+     - la_loop ff_cold_low rload=50 vset=0.6: phase_margin_deg=68.893, gain_margin_db=14.072
 
-       la_loop ff_cold_low rload=50 vset=1.5: phase_margin_deg=72.028, gain_margin_db=17.069
+       la_loop ff_cold_low rload=50 vset=1.5: phase_margin_deg=69.157, gain_margin_db=15.125
 
-       la_loop ff_cold_low rload=50 vset=2.4: phase_margin_deg=72.341, gain_margin_db=18.201
+       la_loop ff_cold_low rload=50 vset=2.4: phase_margin_deg=69.703, gain_margin_db=18.001
 
-       la_loop ff_cold_low rload=1000000.0 vset=0.6: phase_margin_deg=50.627, gain_margin_db=13.455
+       la_loop ff_cold_low rload=1000000.0 vset=0.6: phase_margin_deg=44.332, gain_margin_db=11.184
 
-       la_loop ff_cold_low rload=1000000.0 vset=1.5: phase_margin_deg=50.216, gain_margin_db=14.338
+       la_loop ff_cold_low rload=1000000.0 vset=1.5: phase_margin_deg=43.935, gain_margin_db=12.149
 
-       la_loop ff_cold_low rload=1000000.0 vset=2.4: phase_margin_deg=49.329, gain_margin_db=16.138
+       la_loop ff_cold_low rload=1000000.0 vset=2.4: phase_margin_deg=43.441, gain_margin_db=14.568
 
-       row la_phase_margin, met on the schematic: 49.3288 deg (at least 45) at ff_cold_low rload=1000000.0 vset=2.4; 6 values from 49.329 to 72.341
+       row la_phase_margin, missed on the schematic: 43.441 deg (at least 45) at ff_cold_low rload=1000000.0 vset=2.4; 6 values from 43.441 to 69.703, 3 outside
 
-       row la_gain_margin, met on the schematic: 13.4551 dB (at least 10) at ff_cold_low rload=1000000.0 vset=0.6; 6 values from 13.455 to 18.201
+       row la_gain_margin, met on the schematic: 11.1843 dB (at least 10) at ff_cold_low rload=1000000.0 vset=0.6; 6 values from 11.184 to 18.001
    * - ``la_loop``
      - ss_cold_rc_low
-     - la_loop ss_cold_rc_low rload=50 vset=0.6: phase_margin_deg=71.486, gain_margin_db=16.391
+     - la_loop ss_cold_rc_low rload=50 vset=0.6: phase_margin_deg=68.137, gain_margin_db=14.488
 
-       la_loop ss_cold_rc_low rload=50 vset=1.5: phase_margin_deg=71.544, gain_margin_db=17.554
+       la_loop ss_cold_rc_low rload=50 vset=1.5: phase_margin_deg=68.261, gain_margin_db=15.591
 
-       la_loop ss_cold_rc_low rload=50 vset=2.4: phase_margin_deg=71.924, gain_margin_db=17.977
+       la_loop ss_cold_rc_low rload=50 vset=2.4: phase_margin_deg=68.923, gain_margin_db=18.007
 
-       la_loop ss_cold_rc_low rload=1000000.0 vset=0.6: phase_margin_deg=46.041, gain_margin_db=13.491
+       la_loop ss_cold_rc_low rload=1000000.0 vset=0.6: phase_margin_deg=40.099, gain_margin_db=11.375
 
-       la_loop ss_cold_rc_low rload=1000000.0 vset=1.5: phase_margin_deg=46.244, gain_margin_db=14.478
+       la_loop ss_cold_rc_low rload=1000000.0 vset=1.5: phase_margin_deg=40.227, gain_margin_db=12.546
 
-       la_loop ss_cold_rc_low rload=1000000.0 vset=2.4: phase_margin_deg=45.559, gain_margin_db=16.209
+       la_loop ss_cold_rc_low rload=1000000.0 vset=2.4: phase_margin_deg=39.842, gain_margin_db=14.167
 
-       row la_phase_margin, met on the schematic: 45.5593 deg (at least 45) at ss_cold_rc_low rload=1000000.0 vset=2.4; 6 values from 45.559 to 71.924
+       row la_phase_margin, missed on the schematic: 39.8421 deg (at least 45) at ss_cold_rc_low rload=1000000.0 vset=2.4; 6 values from 39.842 to 68.923, 3 outside
 
-       row la_gain_margin, met on the schematic: 13.491 dB (at least 10) at ss_cold_rc_low rload=1000000.0 vset=0.6; 6 values from 13.491 to 17.977
+       row la_gain_margin, met on the schematic: 11.3751 dB (at least 10) at ss_cold_rc_low rload=1000000.0 vset=0.6; 6 values from 11.375 to 18.007
    * - ``la_loop``
      - ff_hot_rc_high
-     - la_loop ff_hot_rc_high rload=50 vset=0.6: phase_margin_deg=79.139, gain_margin_db=16.569
+     - la_loop ff_hot_rc_high rload=50 vset=0.6: phase_margin_deg=76.929, gain_margin_db=15.648
 
-       la_loop ff_hot_rc_high rload=50 vset=1.5: phase_margin_deg=78.94, gain_margin_db=16.522
+       la_loop ff_hot_rc_high rload=50 vset=1.5: phase_margin_deg=76.868, gain_margin_db=16.402
 
-       la_loop ff_hot_rc_high rload=50 vset=2.4: phase_margin_deg=78.903, gain_margin_db=16.414
+       la_loop ff_hot_rc_high rload=50 vset=2.4: phase_margin_deg=77.03, gain_margin_db=17.356
 
-       la_loop ff_hot_rc_high rload=1000000.0 vset=0.6: phase_margin_deg=61.986, gain_margin_db=13.844
+       la_loop ff_hot_rc_high rload=1000000.0 vset=0.6: phase_margin_deg=56.21, gain_margin_db=12.476
 
-       la_loop ff_hot_rc_high rload=1000000.0 vset=1.5: phase_margin_deg=61.506, gain_margin_db=14.714
+       la_loop ff_hot_rc_high rload=1000000.0 vset=1.5: phase_margin_deg=55.483, gain_margin_db=12.873
 
-       la_loop ff_hot_rc_high rload=1000000.0 vset=2.4: phase_margin_deg=60.941, gain_margin_db=15.787
+       la_loop ff_hot_rc_high rload=1000000.0 vset=2.4: phase_margin_deg=54.926, gain_margin_db=14.41
 
-       row la_phase_margin, met on the schematic: 60.941 deg (at least 45) at ff_hot_rc_high rload=1000000.0 vset=2.4; 6 values from 60.941 to 79.139
+       row la_phase_margin, met on the schematic: 54.9265 deg (at least 45) at ff_hot_rc_high rload=1000000.0 vset=2.4; 6 values from 54.926 to 77.03
 
-       row la_gain_margin, met on the schematic: 13.844 dB (at least 10) at ff_hot_rc_high rload=1000000.0 vset=0.6; 6 values from 13.844 to 16.569
+       row la_gain_margin, met on the schematic: 12.4759 dB (at least 10) at ff_hot_rc_high rload=1000000.0 vset=0.6; 6 values from 12.476 to 17.356
    * - ``la_slew``
      - ss_hot
-     - la_slew ss_hot: rise10=2.0947e-07, rise90=2.34e-07, fall90=7.0837e-07, fall10=7.2979e-07, rise_v_per_us=58.699, fall_v_per_us=67.247
+     - la_slew ss_hot: rise10=2.0834e-07, rise90=2.305e-07, fall90=7.0729e-07, fall10=7.2628e-07, rise_v_per_us=64.963, fall_v_per_us=75.829
 
-       row la_slew_rise, met on the schematic: 58.6986 V/us (at least 37) at ss_hot
+       row la_slew_rise, met on the schematic: 64.9632 V/us (at least 37) at ss_hot
 
-       row la_slew_fall, met on the schematic: 67.2473 V/us (at least 37) at ss_hot
+       row la_slew_fall, met on the schematic: 75.8294 V/us (at least 37) at ss_hot
    * - ``la_slew``
      - ff_cold_low
-     - la_slew ff_cold_low: rise10=2.0853e-07, rise90=2.3035e-07, fall90=7.0682e-07, fall10=7.2545e-07, rise_v_per_us=65.999, fall_v_per_us=77.272
+     - la_slew ff_cold_low: rise10=2.0747e-07, rise90=2.2799e-07, fall90=7.0585e-07, fall10=7.2334e-07, rise_v_per_us=70.206, fall_v_per_us=82.316
 
-       row la_slew_rise, met on the schematic: 65.9993 V/us (at least 37) at ff_cold_low
+       row la_slew_rise, met on the schematic: 70.2055 V/us (at least 37) at ff_cold_low
 
-       row la_slew_fall, met on the schematic: 77.2715 V/us (at least 37) at ff_cold_low
+       row la_slew_fall, met on the schematic: 82.3158 V/us (at least 37) at ff_cold_low
    * - ``la_slew``
      - ss_cold_rc_low
-     - la_slew ss_cold_rc_low: rise10=2.0818e-07, rise90=2.2803e-07, fall90=7.068e-07, fall10=7.2444e-07, rise_v_per_us=72.532, fall_v_per_us=81.648
+     - la_slew ss_cold_rc_low: rise10=2.0707e-07, rise90=2.2549e-07, fall90=7.058e-07, fall10=7.2238e-07, rise_v_per_us=78.205, fall_v_per_us=86.876
 
-       row la_slew_rise, met on the schematic: 72.532 V/us (at least 37) at ss_cold_rc_low
+       row la_slew_rise, met on the schematic: 78.2048 V/us (at least 37) at ss_cold_rc_low
 
-       row la_slew_fall, met on the schematic: 81.6484 V/us (at least 37) at ss_cold_rc_low
+       row la_slew_fall, met on the schematic: 86.8763 V/us (at least 37) at ss_cold_rc_low
    * - ``la_slew``
      - ff_hot_rc_high
-     - la_slew ff_hot_rc_high: rise10=2.0966e-07, rise90=2.3367e-07, fall90=7.0717e-07, fall10=7.2959e-07, rise_v_per_us=59.973, fall_v_per_us=64.247
+     - la_slew ff_hot_rc_high: rise10=2.0857e-07, rise90=2.3027e-07, fall90=7.0623e-07, fall10=7.2663e-07, rise_v_per_us=66.363, fall_v_per_us=70.597
 
-       row la_slew_rise, met on the schematic: 59.973 V/us (at least 37) at ff_hot_rc_high
+       row la_slew_rise, met on the schematic: 66.3634 V/us (at least 37) at ff_hot_rc_high
 
-       row la_slew_fall, met on the schematic: 64.247 V/us (at least 37) at ff_hot_rc_high
+       row la_slew_fall, met on the schematic: 70.5965 V/us (at least 37) at ff_hot_rc_high

@@ -414,33 +414,38 @@ cancels at idle. Once MPO's transconductance rises the output pole moves
 up, the zero flattens the gain beyond the crossover, and the poles of the
 gate node and of the fold mirror near 150 MHz are reached above 0 dB.
 RCP is now 0.5 kohm, the fold mirror has half its width, the input pair
-has L = 1.5 um for a lower transconductance, and CCN is larger than CCP.
-The worst gain margin over -50 to +50 mA is 13.8 dB at the sign-off
+has L = 0.75 um for a lower transconductance, and CCN is larger than
+CCP. The worst gain margin over -50 to +50 mA is 11.9 dB at the sign-off
 corners.
 
-6.3 Phase margin with 100 pF alone at ss_cold_rc_low
-----------------------------------------------------
+6.3 Phase margin with 100 pF alone against the closed-loop delay
+----------------------------------------------------------------
 At idle with 100 pF alone the phase margin is set by the output pole.
 At ss_cold_rc_low (MIM capacitance 11 % low, bias current high) it was
-42.4 deg with an L = 1 um input pair. Every change that raises it (larger
-CCN, lower input transconductance, more fold current with less Miller
-capacitance) either lowers the crossover, which raises the output
-impedance that sets the ripple, or lowers the rising slew at ss_cold. The
-L = 1.5 um pair gives 45.6 deg there. The crossover at tt (idle, 100 pF
-alone) is then 24 MHz, against 38 MHz before the changes of this section
-and 29 MHz with the L = 1 um pair, whose output impedance at 1 MHz was
-13 % lower. The margin is thin.
+42.4 deg with an L = 1 um input pair, and an L = 1.5 um pair raised it to
+45.6 deg. Both lowered the crossover, and the closed-loop delay of
+VOUT against VENV at 5 MHz (``la_sat``'s circuit, 50 ohm and 100 pF) at
+ss_cold grew from 8.3 ns to 11.9 and 14.6 ns. The whole-circuit best-fit
+delay has read about 0.83 times that figure (6.9 ns at ss_cold), against
+its 10 ns limit. The pair now has L = 0.75 um, which gives 10.6 ns at
+ss_cold and keeps 47.5 deg of phase margin at the sign-off corners. Every
+other change tried that raised the phase margin (larger CCN, larger
+nulling resistors, more fold current with less Miller capacitance) cost
+gain margin when sourcing or rising slew at ss_cold. At the crossed
+corners the phase margin is 39.8 deg (ss_cold_rc_low) and 43.4 deg
+(ff_cold_low), against 42.4 and 43.6 deg before this section. Not fixed.
 
 6.4 Offset over mismatch
 ------------------------
-The offset over 30 samples has a sigma of 5.09 mV, so the mean plus
-three sigma is 16.3 mV against the tracking budget's 10 mV. A
-sensitivity run puts 4.4 mV of that sigma in the fold mirror (M9, M10),
-1.7 mV in the fold sinks, 1.6 mV in the input pair and about 0.7 mV in
+The offset over 30 samples has a sigma of 5.16 mV, so the mean plus
+three sigma is 16.7 mV against the tracking budget's 10 mV. A
+sensitivity run puts 3.4 mV of that sigma in the fold mirror (M9, M10),
+2.8 mV in the input pair, 1.3 mV in the fold sinks and about 1.4 mV in
 the dividers. The mirror is kept small for the gain margin when sourcing
-(note 6.2). Source resistors of 0.35 to 0.6 kohm on it halve its share,
-but they take 0.1 to 0.2 V of the PMOS headroom at ff_hot, which left M7
-and M12 below their 100 mV margin. Not fixed.
+(note 6.2), and a larger input pair lowers the crossover (note 6.3).
+Source resistors of 0.35 to 0.6 kohm on the mirror halve its share, but
+they take 0.1 to 0.2 V of the PMOS headroom at ff_hot, which left M7 and
+M12 below their 100 mV margin. Not fixed.
 
 6.5 ngspice has no strcat
 -------------------------

@@ -38,10 +38,10 @@ the tracking budget and is held by the mean plus or minus three sigma.
 +---------------------+------+-------+-------+-------+--------+-------+--------+
 | Figure              | Unit | Mean  | Sigma | Worst | Judged | Limit | Status |
 +=====================+======+=======+=======+=======+========+=======+========+
-| Idle current        | mA   | 2.455 | 0.193 | 2.938 | 2.938  | 3.3   | met    |
+| Idle current        | mA   | 2.464 | 0.194 | 2.950 | 2.950  | 3.3   | met    |
 +---------------------+------+-------+-------+-------+--------+-------+--------+
-| Offset, VOUT - VENV | mV   | 1.026 | 5.091 | –     | 16.299 | 10    | missed |
+| Offset, VOUT - VENV | mV   | 1.234 | 5.158 | –     | 16.708 | 10    | missed |
 +---------------------+------+-------+-------+-------+--------+-------+--------+
 
 Run: ``make la_mismatch`` (bench ``la_mismatch``, schematic netlists,
-30 samples at tt) on commit cf3219f.
+30 samples at tt) on commit 45a3999.
