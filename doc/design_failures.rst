@@ -428,3 +428,72 @@ comparator without delay ends the precharge that much short. The top
 capacitors are sized so that the taps lead CF by the comparator's delay
 less 0.12 ohm times CF (6.7 ns). The precharge then ends within 0.6 % of
 VIN/2 at every corner, both when charging and when discharging at 70 mA.
+
+7. Amplifier at its loaded points
+=================================
+
+The figures of this section come from the ``la_sat``, ``la_loop``,
+``la_slew`` and ``la_mismatch`` benches on the schematic, run with
+``signoff sim`` at the corners named, and from the crossed corners of
+``make crossed``.
+
+7.1 Cascodes out of saturation at ff_hot
+----------------------------------------
+At ff_hot the constant-gm bias doubles the fold current, and M7, M8, M11
+and M12 sat 97 to 134 mV below their Vdsat. The loop gain fell and the
+closed-loop output impedance gained a resistive floor of 2.0 ohm at
+1 MHz, against 0.33 ohm at tt. The cascode gate diodes had been sized for
+the first fold current, and MBNC at L = 2 um did not follow the threshold
+shift of the L = 0.5 um cascodes over process. The NB density is now
+halved, the fold sinks have L = 2 um as their reference, the cascodes are
+three to four times wider, and MBNC (L = 1 um) and MBPC were resized at
+all three corners. The smallest margin is 107 mV (M5 at ss_cold) and the
+floor at ff_hot is 0.27 ohm.
+
+7.2 Gain margin with the amplifier sourcing
+-------------------------------------------
+With the amplifier sourcing 50 mA the gain margin was 7.1 dB at tt. The
+1.5 kohm nulling resistor puts a zero near 73 MHz, which the output pole
+cancels at idle. Once MPO's transconductance rises the output pole moves
+up, the zero flattens the gain beyond the crossover, and the poles of the
+gate node and of the fold mirror near 150 MHz are reached above 0 dB.
+RCP is now 0.5 kohm, the fold mirror has half its width, the input pair
+has L = 0.75 um for a lower transconductance, and CCN is larger than
+CCP. The worst gain margin over -50 to +50 mA is 11.9 dB at the sign-off
+corners.
+
+7.3 Phase margin with 100 pF alone against the closed-loop delay
+----------------------------------------------------------------
+At idle with 100 pF alone the phase margin is set by the output pole.
+At ss_cold_rc_low (MIM capacitance 11 % low, bias current high) it was
+42.4 deg with an L = 1 um input pair, and an L = 1.5 um pair raised it to
+45.6 deg. Both lowered the crossover, and the closed-loop delay of
+VOUT against VENV at 5 MHz (``la_sat``'s circuit, 50 ohm and 100 pF) at
+ss_cold grew from 8.3 ns to 11.9 and 14.6 ns. The whole-circuit best-fit
+delay has read about 0.83 times that figure (6.9 ns at ss_cold), against
+its 10 ns limit. The pair now has L = 0.75 um, which gives 10.6 ns at
+ss_cold and keeps 47.5 deg of phase margin at the sign-off corners. Every
+other change tried that raised the phase margin (larger CCN, larger
+nulling resistors, more fold current with less Miller capacitance) cost
+gain margin when sourcing or rising slew at ss_cold. At the crossed
+corners the phase margin is 39.8 deg (ss_cold_rc_low) and 43.4 deg
+(ff_cold_low), against 42.4 and 43.6 deg before this section. Not fixed.
+
+7.4 Offset over mismatch
+------------------------
+The offset over 30 samples has a sigma of 5.16 mV, so the mean plus
+three sigma is 16.7 mV against the tracking budget's 10 mV. A
+sensitivity run puts 3.4 mV of that sigma in the fold mirror (M9, M10),
+2.8 mV in the input pair, 1.3 mV in the fold sinks and about 1.4 mV in
+the dividers. The mirror is kept small for the gain margin when sourcing
+(note 7.2), and a larger input pair lowers the crossover (note 7.3).
+Source resistors of 0.35 to 0.6 kohm on the mirror halve its share, but
+they take 0.1 to 0.2 V of the PMOS headroom at ff_hot, which left M7 and
+M12 below their 100 mV margin. Not fixed.
+
+7.5 ngspice has no strcat
+-------------------------
+The saturation bench builds each device's ``@m`` vector name in a loop.
+ngspice-45 has no ``strcat`` and does not end a ``$device`` name at a
+dot, so the name is written as ``@m.xla.x{$device}.msky130...[vds]`` in a
+``set`` and read back with ``let vds = $name``.
