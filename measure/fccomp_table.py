@@ -48,9 +48,10 @@ The three balance comparators of ``fcpre`` (B, BHI and BLO) are copies of
 one cell, ``fccomp``, each drawn as its own instance so that every device
 draws its own mismatch. The CF bridge scales CF by about 0.34 at the
 comparator inputs, so 1 % of VIN/2 is about 5.6 mV at the input at
-VIN = 3.3 V. The input pair is 32 um by 2 um and the first stage's loads
-have L = 2 um, which holds the spread of each trip point within
-0.8 % of VIN/2 (one sigma). The bridge resistors are 1.41 um and 5.73 um
+VIN = 3.3 V. The input pair is 48 um by 2 um, and the loads of the first
+two stages have four times the area of their first drawing at the same
+W/L, which holds the spread of each trip point within 0.8 % of VIN/2
+(one sigma) with margin. The bridge resistors are 1.41 um and 5.73 um
 wide, so the bridge itself adds little.
 
 Each comparator selects one of two tap pairs by its own output, which
