@@ -428,3 +428,33 @@ comparator without delay ends the precharge that much short. The top
 capacitors are sized so that the taps lead CF by the comparator's delay
 less 0.12 ohm times CF (6.7 ns). The precharge then ends within 0.6 % of
 VIN/2 at every corner, both when charging and when discharging at 70 mA.
+
+6.5 Wider spread of BLO
+-----------------------
+Over 30 samples BLO spread by 0.74 % of VIN/2 (one sigma), against
+0.64 % for B and 0.59 % for BHI. The three copies share one operating
+point at their trip points: their taps differ by about 15 mV in common
+mode and the first stage's gain is 9.1 in each. A linear model built
+from each device's gm and its threshold shift in every sample follows
+the measured trip points with a correlation of 0.98. In BLO it gives
+each group of devices an ordinary spread (input pair 0.38 %, first-stage
+diodes 0.33 %, cross pair 0.25 %, second stage 0.21 %, third stage
+0.16 %), but in these samples the groups add in the same direction more
+often than in B. Over 60 samples the three read 0.57, 0.53 and 0.68 %.
+The excess of BLO is in the draws and not in its circuit, so every copy
+was improved alike. The first two stages' loads now have four times the
+area at the same W/L, and the input pair is 48 um by 2 um.
+
+6.6 Tap lag from the pair's gate load
+-------------------------------------
+A 48 um by 2 um pair on the top tap capacitors sized for the 32 um pair
+ended the precharge 2.9 % above VIN/2 when charging and 1.35 % below it
+when discharging, at tt. Its delay on a 1 V/us ramp of CF rose from
+about 6 ns to 15 ns. The extra gate capacitance on each tap, through the
+tap's resistance, makes the tap lag CF by about 9 ns, and at the 250 mA
+charge rate each nanosecond moves the end of the precharge by 0.27 %.
+Top tap capacitors of 18.7 um restore the lead at tt. The gate load
+follows the pair's bias, which is lower at ss_cold (9.8 uA of tail
+current against 15 uA at tt), so the compensation fits less well away
+from tt. Charging from 0 V now ends at -0.92 % at ss_cold and +0.64 % at
+ff_hot, where it ended at -0.60 % and -0.06 % with the 32 um pair.

@@ -13,9 +13,10 @@ The three balance comparators of ``fcpre`` (B, BHI and BLO) are copies of
 one cell, ``fccomp``, each drawn as its own instance so that every device
 draws its own mismatch. The CF bridge scales CF by about 0.34 at the
 comparator inputs, so 1 % of VIN/2 is about 5.6 mV at the input at
-VIN = 3.3 V. The input pair is 32 um by 2 um and the first stage's loads
-have L = 2 um, which holds the spread of each trip point within
-0.8 % of VIN/2 (one sigma). The bridge resistors are 1.41 um and 5.73 um
+VIN = 3.3 V. The input pair is 48 um by 2 um, and the loads of the first
+two stages have four times the area of their first drawing at the same
+W/L, which holds the spread of each trip point within 0.8 % of VIN/2
+(one sigma) with margin. The bridge resistors are 1.41 um and 5.73 um
 wide, so the bridge itself adds little.
 
 Each comparator selects one of two tap pairs by its own output, which
@@ -38,32 +39,32 @@ delay. The sigma limit applies to the trip points.
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
 | Figure               | Unit | Mean    | Sigma  | Lowest  | Highest | Sigma limit | Status |
 +======================+======+=========+========+=========+=========+=============+========+
-| B, CF rising         | %    | 0.390   | 0.643  | -0.690  | 1.526   | 0.8         | met    |
+| B, CF rising         | %    | 0.425   | 0.487  | -0.417  | 1.387   | 0.8         | met    |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| B, CF falling        | %    | -0.699  | 0.636  | -1.767  | 0.437   | 0.8         | met    |
+| B, CF falling        | %    | -0.665  | 0.482  | -1.499  | 0.275   | 0.8         | met    |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| BHI, CF rising       | %    | 2.204   | 0.591  | 0.947   | 3.543   | 0.8         | met    |
+| BHI, CF rising       | %    | 2.197   | 0.394  | 1.440   | 2.865   | 0.8         | met    |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| BHI, CF falling      | %    | 1.096   | 0.593  | -0.153  | 2.438   | 0.8         | met    |
+| BHI, CF falling      | %    | 1.086   | 0.395  | 0.329   | 1.748   | 0.8         | met    |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| BLO, CF falling      | %    | -2.229  | 0.737  | -3.628  | -0.429  | 0.8         | met    |
+| BLO, CF falling      | %    | -2.253  | 0.549  | -3.329  | -1.136  | 0.8         | met    |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| BLO, CF rising       | %    | -1.167  | 0.743  | -2.571  | 0.639   | 0.8         | met    |
+| BLO, CF rising       | %    | -1.186  | 0.555  | -2.273  | -0.051  | 0.8         | met    |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| Bridge alone, B taps | %    | 0.401   | 0.079  | 0.255   | 0.611   |             |        |
+| Bridge alone, B taps | %    | 0.397   | 0.086  | 0.194   | 0.626   |             |        |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| B delay, rising      | ns   | 4.980   | 0.831  | 2.874   | 6.434   |             |        |
+| B delay, rising      | ns   | 6.296   | 0.569  | 5.292   | 7.738   |             |        |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| B delay, falling     | ns   | 5.501   | 0.650  | 4.301   | 6.739   |             |        |
+| B delay, falling     | ns   | 6.890   | 0.555  | 5.726   | 8.088   |             |        |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| BHI delay            | ns   | 5.276   | 0.704  | 3.549   | 6.529   |             |        |
+| BHI delay            | ns   | 6.876   | 0.529  | 5.553   | 7.707   |             |        |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| BLO delay            | ns   | 5.382   | 0.663  | 4.145   | 6.480   |             |        |
+| BLO delay            | ns   | 6.836   | 0.632  | 5.603   | 8.008   |             |        |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
 | Bias input current   | uA   | 19.329  | 1.322  | 16.775  | 21.681  |             |        |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
-| VIN current, PRE low | uA   | 149.421 | 10.852 | 126.072 | 172.134 |             |        |
+| VIN current, PRE low | uA   | 149.388 | 10.850 | 126.047 | 172.053 |             |        |
 +----------------------+------+---------+--------+---------+---------+-------------+--------+
 
 Run: ``make fccomp_mismatch`` (bench ``fccomp_mismatch``, schematic netlists,
-30 samples at tt) on commit 9818e2d.
+30 samples at tt) on commit fda7faf.
