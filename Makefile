@@ -47,15 +47,18 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 # Each script draws its cell with the kit's generators and writes the
 # .mag files and the GDS. The merged netlist is Magic's C-only
 # extraction with parallel fingers joined, which the whole-circuit
-# benches simulate in place of one device for each finger.
+# benches simulate in place of one device for each finger. Its elements
+# are sorted, because Magic writes them in a new order at every run and
+# the simulated figures follow that order.
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	LAYOUT_DIR=$(abspath $(@D)) $(MAGIC) $< > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
 
-$(BUILD)/layout/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/spice/%.spice layout/merge.tcl
+$(BUILD)/layout/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/spice/%.spice layout/merge.tcl layout/sort_netlist.py
 	CELL=$* PORTS="$$(sed -n 's/^\.subckt $* //p' $(BUILD)/spice/$*.spice)" LAYOUT_DIR=$(abspath $(@D)) \
-	  $(MAGIC) layout/merge.tcl > $(@D)/$*_merged.log 2>&1 || { tail -20 $(@D)/$*_merged.log; exit 1; }
+	  $(MAGIC) layout/merge.tcl > $(@D)/$*_merged.log 2>&1 || { tail -20 $(@D)/$*_merged.log; rm -f $@; exit 1; }
+	$(PYTHON) -m layout.sort_netlist $@ || { rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* [A-Z]' $@ || { echo "$@: no ports"; rm -f $@; exit 1; }
 
 # Pictures of the drawn cells are committed; KLayout makes them again.
