@@ -6,7 +6,8 @@ gdrv dead time of both drivers on the power stage
 * (Q1, Q4) and pair B (Q2, Q3). A switch counts as on while its gate
 * is more than 1 V from its off rail, which is near the threshold of
 * the 5 V devices. The dead time is the interval in which neither
-* switch of a pair is on.
+* switch of a pair is on. Q1 is a PMOS alone, so pair A is timed on G1
+* and driver A's GHN output is left open, as in the modulator.
 
 .include $ROOT/build/layout/pstage_merged.spice
 
@@ -38,20 +39,18 @@ RLX    lxsrc LX    50
 * ------------------------------------------------------------------
 * Dead times
 * ------------------------------------------------------------------
-* The high side is on from the first of its two gates and off from
-* the last, so min and max are taken as (a + b -+ |a - b|) / 2.
+* Pair B's high side is on from the first of its two gates and off
+* from the last, so min and max are taken as (a + b -+ |a - b|) / 2.
 .control
 set num_threads=1
-save v(G1) v(G4) v(GA_SPARE) v(G2P) v(G2N) v(G3)
+save v(G1) v(G4) v(G2P) v(G2N) v(G3)
 save v(VIN)
 tran 20p 230n
 let von = 1.0
 let vop = v(VIN)[0] - 1.0
 meas tran a_lo_off when v(G4)=$&von fall=1
 meas tran a_hi_on  when v(G1)=$&vop fall=1
-meas tran a_hn_on  when v(GA_SPARE)=$&von rise=1
 meas tran a_hi_off when v(G1)=$&vop rise=1
-meas tran a_hn_off when v(GA_SPARE)=$&von fall=1
 meas tran a_lo_on  when v(G4)=$&von rise=1 td=100n
 meas tran b_lo_off when v(G3)=$&von fall=1
 meas tran b_hi_on  when v(G2P)=$&vop fall=1
@@ -59,8 +58,8 @@ meas tran b_hn_on  when v(G2N)=$&von rise=1
 meas tran b_hi_off when v(G2P)=$&vop rise=1
 meas tran b_hn_off when v(G2N)=$&von fall=1
 meas tran b_lo_on  when v(G3)=$&von rise=1 td=100n
-let a_rise = 1e9 * ((a_hi_on + a_hn_on - abs(a_hi_on - a_hn_on)) / 2 - a_lo_off)
-let a_fall = 1e9 * (a_lo_on - (a_hi_off + a_hn_off + abs(a_hi_off - a_hn_off)) / 2)
+let a_rise = 1e9 * (a_hi_on - a_lo_off)
+let a_fall = 1e9 * (a_lo_on - a_hi_off)
 let b_rise = 1e9 * ((b_hi_on + b_hn_on - abs(b_hi_on - b_hn_on)) / 2 - b_lo_off)
 let b_fall = 1e9 * (b_lo_on - (b_hi_off + b_hn_off + abs(b_hi_off - b_hn_off)) / 2)
 echo "dead_ns = $&a_rise"
