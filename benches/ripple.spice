@@ -32,12 +32,25 @@ cload vout_b 0 100p
 * CF starts balanced so the run is spent on the steady state
 .ic v(xb.cfp_b)={vdd/2} v(xb.cfn_b)=0
 
+* ----------------------------------------------------------------------
+* Inductor preset to the load current
+* ----------------------------------------------------------------------
+* The load current circulates through the inductor alone from the
+* operating point until the stage first drives LX above the output, and
+* then passes to the load, so switching starts settled. Without it the
+* stage holds VIN for up to 4 us at 2.4 V while the inductor ramps up
+* from zero. The flag on node handed holds the hand-over once made.
+bpreset xb.lout_n xb.lx_b i={vset/50} * max(0, 1 - v(handed))
+bhand   0 handed i=1m * u(v(xb.lx_b) - v(vout_b) - 0.3) * max(0, 1.2 - v(handed))
+chand   handed 0 1p
+rhand   handed 0 1g
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat)
-tran 0.5n 4u 0 1n
-wrdata ripple.dat v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat)
+save v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(xb.lx_b)
+tran 0.5n 5.5u 0 1n
+wrdata ripple.dat v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(xb.lx_b)
 .endc
 .end

@@ -1,7 +1,7 @@
 # ======================================================================
 # ripple.py    output ripple at a DC envelope
 # ======================================================================
-"""Peak-to-peak output ripple of the ripple bench, printed as 'name = number'."""
+"""Output ripple over whole switching periods of the ripple bench, printed as 'name = number'."""
 
 import argparse
 import os
@@ -13,6 +13,13 @@ import numpy as np
 from measure.track import balance_error_pct
 from measure.waveform import WaveformError, read_wrdata, signal, window
 
+MIN_PERIODS = 3
+
+# A balance swap visits the other level of the pair for two clock periods
+# (40 ns), and the commutation rings for a few ns. Neither is a period of
+# the hysteretic loop, so a level counts only after three clock periods.
+MIN_DWELL = 60e-9
+
 
 def ripple_pp(time, values, start, stop):
     """Peak-to-peak of values over [start, stop]."""
@@ -20,25 +27,80 @@ def ripple_pp(time, values, start, stop):
     return float(np.max(values[mask]) - np.min(values[mask]))
 
 
+def stage_level(lx, vin):
+    """Level of the switch node as 0, VIN/2 or VIN, numbered 0, 1, 2."""
+    return np.clip(np.rint(lx / (vin / 2)), 0, 2).astype(int)
+
+
+def settled_dwells(time, level, min_dwell=MIN_DWELL):
+    """[level, start, end] of the dwells left once short visits are removed."""
+    changes = np.flatnonzero(np.diff(level)) + 1
+    starts = np.concatenate(([0], changes))
+    ends = np.concatenate((changes, [len(time) - 1]))
+
+    # Visits that return to the level they left go first, so that a dwell
+    # that they split into short pieces is joined again.
+    dwells = []
+    for first, last in zip(starts, ends):
+        dwells.append([int(level[first]), time[first], time[last]])
+        if len(dwells) >= 3 and dwells[-1][0] == dwells[-3][0] and dwells[-2][2] - dwells[-2][1] < min_dwell:
+            dwells[-3][2] = dwells[-1][2]
+            del dwells[-2:]
+
+    settled = []
+    for dwell in dwells:
+        if dwell[2] - dwell[1] < min_dwell:
+            continue
+        if settled and settled[-1][0] == dwell[0]:
+            settled[-1][2] = dwell[2]
+        else:
+            settled.append(dwell)
+    return settled
+
+
+def rising_edges(time, level, min_dwell=MIN_DWELL):
+    """Times at which the stage moves up a level to a settled dwell."""
+    dwells = settled_dwells(time, level, min_dwell)
+    return np.array([after[1] for before, after in zip(dwells, dwells[1:]) if after[0] > before[0]])
+
+
+def switching_window(time, lx, vin, start, stop):
+    """(first edge, last edge, whole periods) of the stage within [start, stop]."""
+    mask = window(time, start, stop)
+    inside = np.flatnonzero(mask)
+    edges = rising_edges(time[inside], stage_level(lx[inside], vin[inside]))
+    if len(edges) < 2:
+        return None, None, 0
+    return edges[0], edges[-1], len(edges) - 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=None, help="wrdata file (default $SIGNOFF_DIR/ripple.dat)")
-    parser.add_argument("--start", type=float, required=True)
-    parser.add_argument("--stop", type=float, required=True)
+    parser.add_argument("--start", type=float, required=True, help="earliest start of the window, s")
+    parser.add_argument("--stop", type=float, required=True, help="latest end of the window, s")
     args = parser.parse_args(argv)
 
     data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "ripple.dat"
     try:
         waves = read_wrdata(data)
         time = signal(waves, "time")
-        ripple = ripple_pp(time, signal(waves, "v(vout_b)"), args.start, args.stop)
         vin = signal(waves, "v(vbat)")
+        first, last, periods = switching_window(time, signal(waves, "v(xb.lx_b)"), vin, args.start, args.stop)
+        print(f"periods = {periods}")
+        if periods < MIN_PERIODS:
+            raise WaveformError(f"{periods} whole switching periods between {args.start:.3g} and "
+                                f"{args.stop:.3g} s, fewer than {MIN_PERIODS}")
+        ripple = ripple_pp(time, signal(waves, "v(vout_b)"), first, last)
         balance = balance_error_pct(time, signal(waves, "v(xb.cfp_b)"), signal(waves, "v(xb.cf_bottom)"),
-                                    vin, args.start, args.stop)
+                                    vin, first, last)
     except WaveformError as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
 
+    print(f"fsw_mhz = {periods / (last - first) / 1e6:.3f}")
+    print(f"window_start_us = {first * 1e6:.4f}")
+    print(f"window_stop_us = {last * 1e6:.4f}")
     print(f"ripple_mv = {ripple * 1e3:.3f}")
     print(f"vcf_error_pct = {balance:.3f}")
     return 0

@@ -160,6 +160,97 @@ def test_ripple_known():
     assert ripple.ripple_pp(time, triangle, 0.5e-6, 1.5e-6) == pytest.approx(0.010, rel=0.01)
 
 
+def run_ripple(capsys, name, start, stop):
+    status = ripple.main(["--data", str(CASES / name), "--start", str(start), "--stop", str(stop)])
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        key, value = line.split(" = ")
+        figures[key] = float(value)
+    return status, figures
+
+
+def test_ripple_over_whole_periods(capsys):
+    # 2.5 MHz, 12 mV triangle and CF 2 % high, after a start-up with a 50 mV
+    # overshoot and CF 9 % low that the window must leave out
+    status, figures = run_ripple(capsys, "ripple_triangle.dat", 0.2e-6, 2.6e-6)
+    assert status == 0
+    assert figures["periods"] == 5
+    assert figures["fsw_mhz"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["window_start_us"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["window_stop_us"] == pytest.approx(2.5, abs=1e-4)
+    assert figures["ripple_mv"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["vcf_error_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_ripple_three_periods_pass(capsys):
+    status, figures = run_ripple(capsys, "ripple_triangle.dat", 0.2e-6, 1.95e-6)
+    assert status == 0
+    assert figures["periods"] == 3
+    assert figures["ripple_mv"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_ripple_two_periods_fail(capsys):
+    status, figures = run_ripple(capsys, "ripple_triangle.dat", 0.2e-6, 1.55e-6)
+    assert status == 1
+    assert figures == {"periods": 2}
+
+
+def test_ripple_without_switching_fails(capsys):
+    status, figures = run_ripple(capsys, "ripple_held.dat", 0.2e-6, 4e-6)
+    assert status == 1
+    assert figures == {"periods": 0}
+
+
+def square(time, period, duty, low, high):
+    return np.where((time % period) < duty * period, high, low)
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 1.65), (1.65, 3.3)])
+def test_rising_edges_of_either_band(low, high):
+    time = sampled(3e-6, 0.05e-9)
+    lx = square(time, 0.5e-6, 0.3, low, high)
+    edges = ripple.rising_edges(time, ripple.stage_level(lx, np.full_like(time, 3.3)))
+    assert edges == pytest.approx(np.arange(1, 6) * 0.5e-6, abs=0.1e-9)
+
+
+def test_rising_edges_ignore_ringing():
+    time = sampled(3e-6, 0.05e-9)
+    lx = square(time, 0.5e-6, 0.3, 1.65, 3.3)
+    # 2 ns bursts at every edge that cross both thresholds
+    phase = time % 0.5e-6
+    ring = (phase > 0.15e-6 + 1e-9) & (phase < 0.15e-6 + 3e-9) | (phase > 5e-9) & (phase < 7e-9)
+    lx = np.where(ring, 3.3 - lx + 1.65, lx)
+    edges = ripple.rising_edges(time, ripple.stage_level(lx, np.full_like(time, 3.3)))
+    assert len(edges) == 5
+
+
+@pytest.mark.parametrize("low, high, swap", [(1.65, 3.3, 3.3), (0.0, 1.65, 0.0)])
+def test_balance_swaps_are_not_periods(low, high, swap):
+    time = sampled(3e-6, 0.05e-9)
+    lx = square(time, 0.5e-6, 0.5, low, high)
+    # a 40 ns visit to the pair's other level 100 ns into each VIN/2 dwell
+    phase = time % 0.5e-6
+    into = phase - 0.25e-6 if low == 1.65 else phase
+    lx = np.where((into > 0.1e-6) & (into < 0.14e-6), swap, lx)
+    edges = ripple.rising_edges(time, ripple.stage_level(lx, np.full_like(time, 3.3)))
+    assert edges == pytest.approx(np.arange(1, 6) * 0.5e-6, abs=0.1e-9)
+
+
+def test_falling_edges_are_not_periods():
+    time = sampled(3e-6, 0.05e-9)
+    # down-moves only: VIN, VIN/2, 0 once each
+    lx = np.select([time < 1e-6, time < 2e-6], [3.3, 1.65], 0.0)
+    edges = ripple.rising_edges(time, ripple.stage_level(lx, np.full_like(time, 3.3)))
+    assert len(edges) == 0
+
+
+def test_ripple_needs_the_switch_node(tmp_path):
+    path = tmp_path / "ripple.dat"
+    lines = (CASES / "ripple_triangle.dat").read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    assert ripple.main(["--data", str(path), "--start", "0.2e-6", "--stop", "2.6e-6"]) == 1
+
+
 @pytest.mark.parametrize("first, second", [(0.8e-6, 1.4e-6), (1.4e-6, 0.8e-6)])
 def test_settle_takes_the_later_condition(first, second):
     time = sampled(3e-6)
