@@ -36,14 +36,12 @@ cload vout_b 0 100p
 * Inductor preset to the load current
 * ----------------------------------------------------------------------
 * The load current circulates through the inductor alone from the
-* operating point until the stage first drives LX above the output, and
-* then passes to the load, so switching starts settled. Without it the
-* stage holds VIN for up to 4 us at 2.4 V while the inductor ramps up
-* from zero. The flag on node handed holds the hand-over once made.
-bpreset xb.lout_n xb.lx_b i={vset/50} * max(0, 1 - v(handed))
-bhand   0 handed i=1m * u(v(xb.lx_b) - v(vout_b) - 0.3) * max(0, 1.2 - v(handed))
-chand   handed 0 1p
-rhand   handed 0 1g
+* operating point and passes to the load at 0.9 us, just after the stage
+* first switches at the slowest corner (0.83 us at ss_cold), so the
+* record starts near steady switching. Without it the stage holds VIN
+* for up to 4 us at 2.4 V while the inductor ramps up from zero. A
+* hand-over sensed from LX cost the run twice the CPU time.
+ipreset xb.lout_n xb.lx_b pwl(0 {vset/50} 0.9u {vset/50} 0.905u 0)
 
 .control
 set num_threads=1

@@ -384,3 +384,44 @@ centred on each corner's VIN/2.
 ----------------
 OpenVAF's compiled ``tanh`` returns nan for large arguments, which stopped
 the model's record. The model clamps the argument of every ``tanh``.
+
+6. Benches and extraction
+=========================
+
+The figures of this section come from the ``ripple`` bench at vset 2.4 V
+and the ``gdrv`` configuration's ``dead`` bench, run with ``signoff sim``
+with the drawn ``pstage`` and ``gdrv`` extracted and the other blocks on
+the schematic.
+
+6.1 Ripple window on the inductor's start-up
+--------------------------------------------
+The ``ripple`` record started with no inductor current. At 2.4 V the
+current rises at only (VIN - VOUT)/L, so the stage held VIN until
+3.9 us at tt and to the end of the 4 us record at ss_cold, and the
+window from 2.5 us held one switching edge or none. The bench now starts
+with the load current circulating through the inductor alone, and hands
+it to the load once the stage first drives LX above the output. The
+measurement takes the whole switching periods after the settling time
+and gives no figure for fewer than three.
+
+6.2 Balance swaps counted as periods
+------------------------------------
+A first count of the switching periods took every upward move of LX,
+and the 40 ns visits to the pair's other level during a balance swap
+made the 2.4 V record at tt look like a 4 MHz loop, while the
+hysteretic loop runs at 0.8 MHz. Only a level held for three clock
+periods now counts.
+
+6.3 Dead time timed on an unused output
+---------------------------------------
+The ``dead`` bench timed pair A's high side on driver A's GHN output,
+which drives no switch, and read 2.68 ns at ss_cold where Q1's gate G1
+gives 3.56 ns. Pair A is now timed on G1 alone.
+
+6.4 Extracted netlists in a new order at every build
+----------------------------------------------------
+Magic's ext2spice numbered the capacitors of the merged extraction, and
+ordered the two nodes of each, afresh at every run, and whole-circuit
+figures moved in the second or third digit between two builds of one
+commit. Make now sorts every extracted netlist, and a test extracts the
+built layout twice and compares the files.
