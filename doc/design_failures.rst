@@ -400,9 +400,11 @@ current rises at only (VIN - VOUT)/L, so the stage held VIN until
 3.9 us at tt and to the end of the 4 us record at ss_cold, and the
 window from 2.5 us held one switching edge or none. The bench now starts
 with the load current circulating through the inductor alone, and hands
-it to the load once the stage first drives LX above the output. The
+it to the load at 0.9 us, after the stage first switches. The
 measurement takes the whole switching periods after the settling time
-and gives no figure for fewer than three.
+and gives no figure for fewer than three. A hand-over sensed from LX
+through a behavioural source doubled the run's CPU time, so the time is
+fixed.
 
 6.2 Balance swaps counted as periods
 ------------------------------------
