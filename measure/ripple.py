@@ -58,20 +58,35 @@ def settled_dwells(time, level, min_dwell=MIN_DWELL):
     return settled
 
 
+def rising_moves(time, level, min_dwell=MIN_DWELL):
+    """(time, level before, level after) of each move up to a settled dwell."""
+    dwells = settled_dwells(time, level, min_dwell)
+    return [(after[1], before[0], after[0]) for before, after in zip(dwells, dwells[1:]) if after[0] > before[0]]
+
+
 def rising_edges(time, level, min_dwell=MIN_DWELL):
     """Times at which the stage moves up a level to a settled dwell."""
-    dwells = settled_dwells(time, level, min_dwell)
-    return np.array([after[1] for before, after in zip(dwells, dwells[1:]) if after[0] > before[0]])
+    return np.array([moment for moment, _, _ in rising_moves(time, level, min_dwell)])
 
 
 def switching_window(time, lx, vin, start, stop):
-    """(first edge, last edge, whole periods) of the stage within [start, stop]."""
+    """(first edge, last edge, whole periods) of the stage within [start, stop].
+
+    Near VIN/2 one period of the loop can cross both bands, with a move
+    from 0 to VIN/2 and another from VIN/2 to VIN, so a period runs from one
+    move to the next move between the same two levels. The kind of move
+    that gives the most whole periods sets the window.
+    """
     mask = window(time, start, stop)
     inside = np.flatnonzero(mask)
-    edges = rising_edges(time[inside], stage_level(lx[inside], vin[inside]))
-    if len(edges) < 2:
-        return None, None, 0
-    return edges[0], edges[-1], len(edges) - 1
+    moves = rising_moves(time[inside], stage_level(lx[inside], vin[inside]))
+
+    best = (None, None, 0)
+    for kind in sorted({(before, after) for _, before, after in moves}):
+        edges = [moment for moment, before, after in moves if (before, after) == kind]
+        if len(edges) - 1 > best[2] or (len(edges) - 1 == best[2] and best[0] is not None and edges[0] < best[0]):
+            best = (edges[0], edges[-1], len(edges) - 1)
+    return best
 
 
 def main(argv=None):

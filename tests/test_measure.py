@@ -236,6 +236,18 @@ def test_balance_swaps_are_not_periods(low, high, swap):
     assert edges == pytest.approx(np.arange(1, 6) * 0.5e-6, abs=0.1e-9)
 
 
+def test_period_across_both_bands():
+    # 0, VIN/2, VIN, VIN/2 in each 1 us period: two moves up, one period
+    time = sampled(5e-6, 0.05e-9)
+    phase = time % 1e-6
+    lx = np.select([phase < 0.4e-6, phase < 0.6e-6, phase < 0.8e-6], [0.0, 1.65, 3.3], 1.65)
+    vin = np.full_like(time, 3.3)
+    first, last, periods = ripple.switching_window(time, lx, vin, 0.2e-6, 4.9e-6)
+    assert periods == 4
+    assert first == pytest.approx(0.4e-6, abs=0.1e-9)
+    assert last == pytest.approx(4.4e-6, abs=0.1e-9)
+
+
 def test_falling_edges_are_not_periods():
     time = sampled(3e-6, 0.05e-9)
     # down-moves only: VIN, VIN/2, 0 once each
