@@ -412,7 +412,9 @@ A first count of the switching periods took every upward move of LX,
 and the 40 ns visits to the pair's other level during a balance swap
 made the 2.4 V record at tt look like a 4 MHz loop, while the
 hysteretic loop runs at 0.8 MHz. Only a level held for three clock
-periods now counts.
+periods now counts. Near VIN/2 one period of the loop crosses both bands
+(0, VIN/2, VIN, VIN/2), so a period runs between two moves up between
+the same two levels.
 
 6.3 Dead time timed on an unused output
 ---------------------------------------
