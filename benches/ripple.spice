@@ -32,12 +32,23 @@ cload vout_b 0 100p
 * CF starts balanced so the run is spent on the steady state
 .ic v(xb.cfp_b)={vdd/2} v(xb.cfn_b)=0
 
+* ----------------------------------------------------------------------
+* Inductor preset to the load current
+* ----------------------------------------------------------------------
+* The load current circulates through the inductor alone from the
+* operating point and passes to the load at 0.9 us, just after the stage
+* first switches at the slowest corner (0.83 us at ss_cold), so the
+* record starts near steady switching. Without it the stage holds VIN
+* for up to 4 us at 2.4 V while the inductor ramps up from zero. A
+* hand-over sensed from LX cost the run twice the CPU time.
+ipreset xb.lout_n xb.lx_b pwl(0 {vset/50} 0.9u {vset/50} 0.905u 0)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat)
-tran 0.5n 4u 0 1n
-wrdata ripple.dat v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat)
+save v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(xb.lx_b)
+tran 0.5n 6.5u 0 1n
+wrdata ripple.dat v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(xb.lx_b)
 .endc
 .end
