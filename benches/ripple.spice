@@ -48,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(xb.lx_b)
-tran 0.5n 6.5u 0 1n
+tran 0.5n 9u 0 1n
 wrdata ripple.dat v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(xb.lx_b)
 .endc
 .end

@@ -115,8 +115,8 @@ EN opens the controller's clock gate and starts the bias and ``hcomp``,
 whose mean-current filter settles while the amplifier is still off. Once
 the bias gives RDY, the controller asserts PRE and ``fcpre`` charges CF
 with a current-limited PMOS of about 250 mA (or discharges a capacitor
-that starts above VIN/2) until its own comparators end the charge with
-DONE. DONE enables the amplifier, and the first rise of H starts the
+that starts above VIN/2). DONE rises when the balance comparator B first
+crosses VIN/2 in the direction in which CF is driven. DONE enables the amplifier, and the first rise of H starts the
 switcher. EN low passes through SHUTDOWN into SLEEP, where the clock
 stops. SHUTDOWN entered from VIN opens pair A one clock period ahead of
 pair B. The controller's bench, reset test and flow are described in the

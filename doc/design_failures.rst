@@ -572,3 +572,15 @@ ordered the two nodes of each, afresh at every run, and whole-circuit
 figures moved in the second or third digit between two builds of one
 commit. Make now sorts every extracted netlist, and a test extracts the
 built layout twice and compares the files.
+
+8.5 Records too short for three periods
+---------------------------------------
+With the resized amplifier the 6.5 us record held only two whole
+periods at ff_hot (0.8 and 2.4 V) and at ss_cold (2.4 V). At ff_hot and
+2.4 V the loop's period is 1.79 us and its first move after the
+hand-over comes at 2.33 us, so three periods end near 7.7 us. The record
+is now 9 us. At ss_cold and 1.65 V the loop does not cycle at all: VIN/2
+is held and the balance swaps, a 40 ns visit to VIN every 240 ns, carry
+the load, so no move was counted. The swaps' visits now count as the
+periods of a stage that has no more than one settled move in its window.
+

@@ -546,3 +546,139 @@ Each stands in ``signoff/pending``.
      - A transistor run of dfrtp_1's resolution at ss_cold, with the
        failure rate worked out from it and the routed block's slack on
        the quiet check.
+
+5. Review of the signed-off design
+==================================
+
+The signed-off design was read again from its netlists and from the
+waveforms of a clean-clone run of ``.ci/run``, with short block runs of
+the amplifier, the precharge and the drivers. The faults that concern the
+analog blocks and their benches are listed in the following table with
+their fixes. The figures in the fix column come from ``signoff sim`` runs
+of the bench named, on the schematic (``pstage`` and ``gdrv`` extracted in
+whole-circuit runs), at the corners named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - SR-1
+     - ``ripple`` reads 28.2 mV at ff_hot, 1.65 V. The constant-gm bias
+       doubles the fold current at ff_hot, and the cascodes M8 and M12
+       leave saturation (M8 at 0.153 V against a Vdsat of 0.335 V),
+       because the cascode gate generators MBNC and MBPC were sized for
+       the first fold current. The closed-loop output impedance gains a
+       resistive floor of 1.7 ohm, and VOUT follows the amplifier's
+       current across the hysteresis window.
+     - high
+     - NB density halved with every sink and mirror widened to keep its
+       current, fold sinks at L = 2 um like their reference, cascodes
+       three to four times wider, MBNC and MBPC resized. The smallest
+       Vds - Vdsat is 161, 107 and 132 mV at tt, ss_cold and ff_hot (was
+       194, 81 and -134 mV), and the floor at ff_hot is 0.27 ohm (was
+       2.04 ohm).
+     - Own row ``la_saturation`` (``la_sat``, at least 100 mV at 0.6 and
+       2.4 V, every corner); ``ripple`` at every corner and level.
+   * - SR-2
+     - ``ripple`` at 2.4 V measures the inductor's rise towards the
+       load's current. At ss_cold the stage holds VIN through the whole
+       window, so the row reads 1.98 mV with no switching edge in it.
+     - high
+     - The inductor starts at the load's current (a bench source across
+       the off-chip inductor circulates vset/50 from the operating point
+       and hands it to the load at 0.9 us, after the first switching at
+       every corner), and the record runs to 9 us. ``measure/ripple.py``
+       takes the stage's level from LX, counts a period between two
+       upward moves between the same pair of levels (held at least
+       60 ns, so the 40 ns pass-through of a balance swap is not a
+       period), measures over whole periods from 1.2 us, prints
+       ``periods`` and ``fsw_mhz``, and gives no figure below three
+       periods. Where the loop holds VIN/2 and regulates through the
+       balance swaps alone (ss_cold, 1.65 V), the swaps' visits are the
+       periods. The hysteretic loop runs at 0.56 to 0.94 MHz at DC.
+     - ``ripple`` and ``fc_balance_dc``; ``tests/test_measure.py``
+       (a record with no switching and one with two periods must fail).
+   * - SR-3
+     - ``la_loop`` judges the loop with the amplifier idle. Sourcing
+       50 mA at 1 Mohm and 0.6 V the gain margin is 7.1 dB at tt, because
+       the output pole moves up with MPO's transconductance and the
+       nulling zero flattens the gain above the crossover. The crossed
+       corners give 43.6 and 42.4 deg of phase margin.
+     - high
+     - ``la_loop`` steps LX for -50, -20, -5, 0, +5, +20 and +50 mA at
+       every vset and rload and prints the worst margins. RCP is now
+       0.5 kohm, the fold mirror has half its width, the input pair has
+       L = 0.75 um and CCN is larger than CCP. Worst margins 48.2, 47.5
+       and 47.8 deg and 12.1, 12.1 and 11.9 dB at tt, ss_cold and ff_hot.
+       At the crossed corners the phase margin is 39.8 deg
+       (ss_cold_rc_low) and 43.4 deg (ff_cold_low), not fixed, because
+       every change that raised it cost gain margin when sourcing, rising
+       slew at ss_cold or closed-loop delay (design failures, note 7.3).
+     - ``la_phase_margin`` and ``la_gain_margin`` over the loaded points;
+       ``la_slew_rise`` and ``la_slew_fall``; ``make crossed``
+       (``doc/crossed.rst``), listed as ``crossed_la_phase_margin``.
+   * - SR-4
+     - DONE is PRE and B and not BHI, from two comparators whose
+       thresholds lie 1.8 % of VIN/2 apart with about 2 % of offset each.
+       On 3 of 9 mismatch seeds BHI trips first, DONE never rises and
+       WAKE leaves on its time-out.
+     - high
+     - DONE is set by two latches that record B low and B high while PRE
+       is asserted, so the precharge ends at B's first crossing in the
+       direction in which CF is driven. BHI and BLO take no part. Over 8
+       samples at tt DONE rose on every run, at most 0.446 us after PRE,
+       with CF within 1.19 % of VIN/2.
+     - Own rows ``precharge_error_mismatch`` and
+       ``precharge_done_mismatch`` (8 samples); ``wakeup_mismatch``.
+   * - SR-5
+     - The balance comparators' offset is 1.5 to 2.3 % of VIN/2 (one
+       sigma), against about 0.8 % that the +-2 % swaps and the +-5 %
+       wake-up band allow. Three copies of the comparator sit in
+       ``fcpre``.
+     - high
+     - One comparator cell, ``fccomp``, placed three times. Its input pair
+       is 48 um by 2 um, its first two stages' loads have four times the
+       area, and the bridge legs are four times wider at the same ratio
+       of 0.34, so the larger gate load moves the taps less. Over 30
+       samples the sigma is 0.49 % (B), 0.40 % (BHI) and 0.55 % (BLO) of
+       VIN/2, and the delay on a 1 V/us ramp 6.3 to 6.9 ns.
+     - ``make fccomp_mismatch`` (30 samples at tt,
+       ``doc/fccomp_mismatch.rst``), outside CI.
+   * - SR-6
+     - ``gdrv_dead`` times pair A's high side on an output that drives
+       no switch. Q1's gate G1 gives 3.61 ns at ss_cold against the 4 ns
+       limit, where the bench reports 2.68 ns.
+     - medium
+     - Pair A is timed on G1. The worst dead time is 3.43, 3.66 and
+       3.22 ns at tt, ss_cold and ff_hot, set by pair B, with the
+       extracted driver and the sorted stage netlist.
+     - ``dead_time`` in ``signoff/gdrv.toml``.
+   * - SR-7
+     - ``la_offset_mismatch`` is met on its 8 samples, but 30 samples
+       give a sigma of 5.37 mV, so three sigma is 16 mV against the
+       tracking budget's 10 mV.
+     - medium
+     - The row is judged as three sigma about the mean. Over 30 samples
+       the sigma is now 5.16 mV (mean plus three sigma 16.7 mV), most of
+       it from the fold mirror and the input pair, which are held small
+       by the gain margin when sourcing and the closed-loop delay. Not
+       met, listed.
+     - ``la_offset_mismatch`` (``statistic = "3sigma"``);
+       ``make la_mismatch`` (``doc/la_mismatch.rst``).
+
+Two further faults concern the sign-off rather than a block. The
+benches were started in the order of the configuration, and
+``track_twotone``, listed after the block benches, ran alone on three of
+eight cores for the last quarter of an hour. The long whole-circuit
+benches are now listed first. Magic's extraction wrote the parasitic
+capacitors of the merged netlists in a new order at every build, and two
+builds of one commit differed in 44 lines of ``pstage_merged.spice``, so
+whole-circuit figures moved in the second or third digit between runs.
+``layout/sort_netlist.py`` now writes every merged netlist in a fixed
+order, and ``tests/test_sort_netlist.py`` extracts twice and compares the
+files.

@@ -19,6 +19,7 @@ MIN_PERIODS = 3
 # (40 ns), and the commutation rings for a few ns. Neither is a period of
 # the hysteretic loop, so a level counts only after three clock periods.
 MIN_DWELL = 60e-9
+SWAP_VISIT = 20e-9
 
 
 def ripple_pp(time, values, start, stop):
@@ -79,7 +80,10 @@ def switching_window(time, lx, vin, start, stop):
     """
     mask = window(time, start, stop)
     inside = np.flatnonzero(mask)
-    moves = rising_moves(time[inside], stage_level(lx[inside], vin[inside]))
+    level = stage_level(lx[inside], vin[inside])
+    moves = rising_moves(time[inside], level)
+    if len(moves) <= 1:
+        moves = swap_moves(time[inside], level)
 
     best = (None, None, 0)
     for kind in sorted({(before, after) for _, before, after in moves}):
@@ -87,6 +91,22 @@ def switching_window(time, lx, vin, start, stop):
         if len(edges) - 1 > best[2] or (len(edges) - 1 == best[2] and best[0] is not None and edges[0] < best[0]):
             best = (edges[0], edges[-1], len(edges) - 1)
     return best
+
+
+def swap_moves(time, level):
+    """Moves up into the balance swaps' visits, after the last settled dwell begins.
+
+    A stage that holds VIN/2 and regulates through its balance swaps alone
+    has no move of the hysteretic loop, and the swaps are then its
+    switching. Ringing shorter than SWAP_VISIT is not a visit.
+    """
+    dwells = settled_dwells(time, level)
+    if not dwells:
+        return []
+    held, since = dwells[-1][0], dwells[-1][1]
+    visits = rising_moves(time, level, SWAP_VISIT)
+    return [(moment, before, after) for moment, before, after in visits
+            if moment > since and (before == held or after == held)]
 
 
 def main(argv=None):

@@ -248,6 +248,27 @@ def test_period_across_both_bands():
     assert last == pytest.approx(4.4e-6, abs=0.1e-9)
 
 
+@pytest.mark.parametrize("held, swap", [(1.65, 3.3), (1.65, 0.0)])
+def test_swaps_are_the_periods_of_a_held_level(held, swap):
+    # a settling dwell at VIN, then VIN/2 held with a 40 ns swap visit every 250 ns
+    time = sampled(3e-6, 0.05e-9)
+    phase = (time - 1e-6) % 0.25e-6
+    lx = np.where((phase > 0.1e-6) & (phase < 0.14e-6), swap, held)
+    lx = np.where(time < 1e-6, 3.3, lx)
+    vin = np.full_like(time, 3.3)
+    first, last, periods = ripple.switching_window(time, lx, vin, 0.2e-6, 2.95e-6)
+    assert periods == 7
+    assert first == pytest.approx(1.1e-6 if swap > held else 1.14e-6, abs=0.1e-9)
+    assert last - first == pytest.approx(1.75e-6, abs=0.1e-9)
+
+
+def test_held_level_without_swaps_has_no_period():
+    time = sampled(3e-6, 0.05e-9)
+    lx = np.where(time < 1e-6, 3.3, 1.65)
+    _, _, periods = ripple.switching_window(time, lx, np.full_like(time, 3.3), 0.2e-6, 2.9e-6)
+    assert periods == 0
+
+
 def test_falling_edges_are_not_periods():
     time = sampled(3e-6, 0.05e-9)
     # down-moves only: VIN, VIN/2, 0 once each

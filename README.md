@@ -38,7 +38,8 @@ EN high opens the controller's clock gate and starts the bias and `hcomp`, whose
 filter settles at VIN/2 while the amplifier is still off. Once the bias gives
 RDY, the controller asserts PRE: `fcpre` holds CFN at ground and charges CFP with a
 current-limited PMOS (about 250 mA), or discharges a capacitor that starts above
-VIN/2, and its own comparators end the charge. DONE lets the controller enable the
+VIN/2. DONE rises when the balance comparator B first crosses VIN/2 in the direction
+in which CF is driven, whichever of the three comparators trips first. DONE lets the controller enable the
 amplifier, and the first rise of H starts the switcher. EN low passes through
 SHUTDOWN (LX held at ground for 2.02 us) into SLEEP, where the clock stops.
 
@@ -205,6 +206,7 @@ The following commands cover the work.
 | `make sim`         | runs the whole modulator on the envelope at tt and writes `doc/track_tt.png`           |
 | `make check`       | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and the sign-off's CPU time |
 | `make la_mismatch` | runs the amplifier alone on 30 mismatch samples and writes `doc/la_mismatch.rst`       |
+| `make fccomp_mismatch` | runs the balance comparators on 30 mismatch samples and writes `doc/fccomp_mismatch.rst` |
 | `make crossed`     | runs each block's shortest bench at the crossed corners and writes `doc/crossed.rst`   |
 | `make backoff`     | fits the model's parameters at tt and writes `doc/model_backoff.rst` and its plot from the model |
 | `make multitone`   | fits the model's parameters at tt and writes `doc/model_multitone.rst` and its plot from the model |
@@ -228,7 +230,7 @@ Python 3 with numpy, matplotlib and pytest, and the SKY130 PDK under `$PDK_ROOT`
 
 | Folder     | Contents                                                           |
 |------------|--------------------------------------------------------------------|
-| `xschem/`  | leaf cells: la, isense, hcomp, lshift, gdrv, pstage, fcpre, bias   |
+| `xschem/`  | leaf cells: la, isense, hcomp, lshift, gdrv, pstage, fcpre (with its comparator `fccomp`), bias |
 | `layout/`  | Magic scripts that draw `pstage` and `gdrv`, and their merged extraction |
 | `spice/`   | `etm_core` (analog blocks wired), `etm_top` (with the cosimulated controller) and `etm_top_cells` (with its cells) |
 | `rtl/`     | the controller in SystemVerilog                                    |
