@@ -581,6 +581,10 @@ periods at ff_hot (0.8 and 2.4 V) and at ss_cold (2.4 V). At ff_hot and
 hand-over comes at 2.33 us, so three periods end near 7.7 us. The record
 is now 9 us. At ss_cold and 1.65 V the loop does not cycle at all: VIN/2
 is held and the balance swaps, a 40 ns visit to VIN every 240 ns, carry
-the load, so no move was counted. The swaps' visits now count as the
-periods of a stage that has no more than one settled move in its window.
+the load, so no move was counted. Over 9 us the loop moved to VIN once more, at 6.65 us, so its own
+period there is about 5 us. Where the hysteretic loop gives fewer than
+three periods and one settled dwell covers at least half of the window,
+the swaps' visits now count as the periods, and the window runs from the
+first visit after that dwell begins to the last, taking in the loop's
+occasional move.
 

@@ -81,10 +81,16 @@ def switching_window(time, lx, vin, start, stop):
     mask = window(time, start, stop)
     inside = np.flatnonzero(mask)
     level = stage_level(lx[inside], vin[inside])
-    moves = rising_moves(time[inside], level)
-    if len(moves) <= 1:
-        moves = swap_moves(time[inside], level)
+    best = whole_periods(rising_moves(time[inside], level))
+    if best[2] < MIN_PERIODS:
+        swaps = whole_periods(swap_moves(time[inside], level))
+        if swaps[2] > best[2]:
+            best = swaps
+    return best
 
+
+def whole_periods(moves):
+    """(first edge, last edge, periods) of the kind of move that gives the most periods."""
     best = (None, None, 0)
     for kind in sorted({(before, after) for _, before, after in moves}):
         edges = [moment for moment, before, after in moves if (before, after) == kind]
@@ -94,16 +100,21 @@ def switching_window(time, lx, vin, start, stop):
 
 
 def swap_moves(time, level):
-    """Moves up into the balance swaps' visits, after the last settled dwell begins.
+    """Moves up of the balance swaps' visits, from the start of the longest settled dwell.
 
-    A stage that holds VIN/2 and regulates through its balance swaps alone
-    has no move of the hysteretic loop, and the swaps are then its
-    switching. Ringing shorter than SWAP_VISIT is not a visit.
+    A stage that holds VIN/2 for most of the record and regulates through
+    its balance swaps, with a move of the hysteretic loop now and then, has
+    the swaps as its switching. The loop's own moves count among the
+    visits, so the window takes them in. A dwell shorter than half the
+    record is a loop that cycles, and gives no visits. Ringing shorter than
+    SWAP_VISIT is not a visit.
     """
     dwells = settled_dwells(time, level)
     if not dwells:
         return []
-    held, since = dwells[-1][0], dwells[-1][1]
+    held, since, until = max(dwells, key=lambda dwell: dwell[2] - dwell[1])
+    if until - since < (time[-1] - time[0]) / 2:
+        return []
     visits = rising_moves(time, level, SWAP_VISIT)
     return [(moment, before, after) for moment, before, after in visits
             if moment > since and (before == held or after == held)]

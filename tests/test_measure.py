@@ -262,6 +262,18 @@ def test_swaps_are_the_periods_of_a_held_level(held, swap):
     assert last - first == pytest.approx(1.75e-6, abs=0.1e-9)
 
 
+def test_swaps_with_one_loop_move_keep_the_move_in_the_window():
+    # VIN/2 held from 0.2 us with swaps every 250 ns, and one 250 ns move to VIN at 3.2 us
+    time = sampled(4e-6, 0.05e-9)
+    phase = time % 0.25e-6
+    lx = np.where((phase > 0.1e-6) & (phase < 0.14e-6), 3.3, 1.65)
+    lx = np.where((time > 3.2e-6) & (time < 3.45e-6), 3.3, lx)
+    lx = np.where(time < 0.2e-6, 0.0, lx)
+    first, last, periods = ripple.switching_window(time, lx, np.full_like(time, 3.3), 0.1e-6, 3.95e-6)
+    assert periods >= 3
+    assert first < 3.2e-6 < last
+
+
 def test_held_level_without_swaps_has_no_period():
     time = sampled(3e-6, 0.05e-9)
     lx = np.where(time < 1e-6, 3.3, 1.65)
