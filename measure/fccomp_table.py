@@ -6,9 +6,10 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from measure.mismatch_table import commit_name, grid
 
 BENCH = "fccomp_mismatch"
 SIGMA_LIMIT = 0.8
@@ -127,22 +128,7 @@ def table(runs):
         limit = f"{SIGMA_LIMIT:g}" if judged else ""
         lines.append((label, unit, f"{mean:.3f}", f"{sigma:.3f}", f"{low:.3f}", f"{high:.3f}", limit, status))
     heads = ("Figure", "Unit", "Mean", "Sigma", "Lowest", "Highest", "Sigma limit", "Status")
-    widths = [max(len(cell) for cell in column) for column in zip(heads, *lines)]
-    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
-
-    def row_text(cells):
-        return "| " + " | ".join(cell.ljust(width) for cell, width in zip(cells, widths)) + " |"
-
-    text = [rule, row_text(heads), rule.replace("-", "="), *[line for cells in lines for line in (row_text(cells), rule)]]
-    return "\n".join(text) + "\n"
-
-
-def commit_name():
-    try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return ""
-    return f" on commit {result.stdout.strip()}"
+    return grid(heads, lines)
 
 
 def main(argv=None):

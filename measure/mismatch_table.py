@@ -116,6 +116,11 @@ def table(values):
         status = "met" if figure <= limit else "missed"
         lines.append((label, unit, f"{mean:.3f}", f"{sigma:.3f}", worst_text, f"{figure:.3f}", f"{limit:g}", status))
     heads = ("Figure", "Unit", "Mean", "Sigma", "Worst", "Judged", "Limit", "Status")
+    return grid(heads, lines), max(counts)
+
+
+def grid(heads, lines):
+    """A reStructuredText grid table of the heads and the lines of cells."""
     widths = [max(len(cell) for cell in column) for column in zip(heads, *lines)]
     rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
 
@@ -123,7 +128,7 @@ def table(values):
         return "| " + " | ".join(cell.ljust(width) for cell, width in zip(cells, widths)) + " |"
 
     text = [rule, row_text(heads), rule.replace("-", "="), *[line for cells in lines for line in (row_text(cells), rule)]]
-    return "\n".join(text) + "\n", max(counts)
+    return "\n".join(text) + "\n"
 
 
 def commit_name():
