@@ -176,8 +176,8 @@ its caption.
 
 The figure below shows VOUT and CF from enable at tt, for targets of 0.8
 and 2.4 V. It comes from the transistors, with the extracted stage and
-drivers and the other blocks schematic, from the run of ``make wake_tt``
-named in its caption.
+drivers and the other blocks schematic, from the ``wake`` runs of the
+clean-clone sign-off named in its caption.
 
 .. image:: wake_tt.png
 

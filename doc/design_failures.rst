@@ -528,6 +528,17 @@ ngspice-45 has no ``strcat`` and does not end a ``$device`` name at a
 dot, so the name is written as ``@m.xla.x{$device}.msky130...[vds]`` in a
 ``set`` and read back with ``let vds = $name``.
 
+7.6 Quiescent current over mismatch
+-----------------------------------
+In the clean-clone run of commit 5dd0d62 the whole modulator's
+quiescent current at 1.0 V reads 3.63 mA at tt and 4.004 mA on one of
+eight mismatch samples, against 4 mA. The run of commit 2a572aa gave
+2.99 mA and 3.64 mA. The amplifier alone idles at 2.51 mA (2.54 mA
+before) and at most 2.60 mA over the same samples, and the wider bridge
+of ``fcpre`` adds about 11 uA, so the rise of 0.64 mA lies elsewhere in
+the whole circuit. It was found after the run and is not fixed. The row
+stands in ``signoff/pending``.
+
 8. Benches and extraction
 =========================
 

@@ -581,7 +581,11 @@ whole-circuit runs), at the corners named.
        three to four times wider, MBNC and MBPC resized. The smallest
        Vds - Vdsat is 161, 107 and 132 mV at tt, ss_cold and ff_hot (was
        194, 81 and -134 mV), and the floor at ff_hot is 0.27 ohm (was
-       2.04 ohm).
+       2.04 ohm). ``ripple`` reads 9.9 to 17.5 mV over every corner and
+       level in the clean-clone run of commit 5dd0d62 (15.5 mV at ff_hot
+       and 1.65 V). In the same run the whole circuit's quiescent
+       current rose to 3.63 mA at tt and 4.004 mA on one mismatch sample,
+       for a reason not yet found (design failures, note 7.6), listed.
      - Own row ``la_saturation`` (``la_sat``, at least 100 mV at 0.6 and
        2.4 V, every corner); ``ripple`` at every corner and level.
    * - SR-2

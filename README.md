@@ -88,26 +88,26 @@ reason.
 <!-- results: made by measure/results_table.py -->
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Status |
 |-----|-------|----|---------|--------|----------|--------|
-| function_tt | <= 40 mV | 16.58 |  |  |  | met |
-| tracking | <= 40 mV | 16.58 | 29.26 | 16.83 |  | met |
-| tracking_delay | <= 10 ns | 4.92 | 6.9 | 4.02 |  | met |
-| tracking_mismatch | <= 40 mV |  |  |  | 19.64 | met |
-| fc_balance | <= 10 % | 1.688 | 3.057 | 1.373 |  | met |
-| fc_balance_mismatch | <= 10 % |  |  |  | 2.654 | met |
-| efficiency | >= 50 % | 66.29 |  |  |  | met |
-| efficiency_stretch | >= 65 % | 66.29 |  |  |  | stretch, gates nothing |
-| ripple | <= 20 mV | 13.09 | 9.609 | 28.18 |  | pending, missed |
-| wakeup | <= 2 us | 1.028 | 1.286 | 0.9406 |  | met |
-| wakeup_mismatch | <= 2 us |  |  |  | 2.999 | pending, missed |
-| wakeup_stretch | <= 1 us | 1.028 | 1.286 | 0.9406 |  | stretch, gates nothing |
-| quiescent | <= 4 mA | 2.991 |  |  |  | met |
-| quiescent_mismatch | <= 4 mA |  |  |  | 3.641 | met |
-| power_down | <= 2 uA | 0.01194 | 0.01171 | 0.09312 |  | met |
-| la_phase_margin | >= 45 deg | 48.7 | 53.1 | 49.01 |  | met |
-| la_gain_margin | >= 10 dB | 18.41 | 17.32 | 19.66 |  | met |
-| bias_startup | <= 0.5 us | 0.1025 | 0.1034 | 0.4104 |  | met |
-| bias_startup_ramp | <= 5 % | 0 | 0.0001584 | 0 |  | met |
-| model_agreement | <= 3 pp | 0.435 | 0.28 | 0.91 |  | met |
+| function_tt | <= 40 mV | 15.37 |  |  |  | met |
+| tracking | <= 40 mV | 15.37 | 30.67 | 8.567 |  | met |
+| tracking_delay | <= 10 ns | 5.55 | 7.44 | 4.36 |  | met |
+| tracking_mismatch | <= 40 mV |  |  |  | 17.97 | met |
+| fc_balance | <= 10 % | 1.906 | 2.872 | 1.478 |  | met |
+| fc_balance_mismatch | <= 10 % |  |  |  | 2.814 | met |
+| efficiency | >= 50 % | 66.3 |  |  |  | met |
+| efficiency_stretch | >= 65 % | 66.3 |  |  |  | stretch, gates nothing |
+| ripple | <= 20 mV | 15.7 | 17.49 | 15.52 |  | met |
+| wakeup | <= 2 us | 1.176 | 1.522 | 0.9028 |  | met |
+| wakeup_mismatch | <= 2 us |  |  |  | 1.296 | met |
+| wakeup_stretch | <= 1 us | 1.176 | 1.522 | 0.9028 |  | stretch, gates nothing |
+| quiescent | <= 4 mA | 3.629 |  |  |  | met |
+| quiescent_mismatch | <= 4 mA |  |  |  | 4.004 | missed |
+| power_down | <= 2 uA | 0.00978 | 0.01441 | 0.09128 |  | met |
+| la_phase_margin | >= 45 deg | 48.24 | 47.48 | 47.78 |  | met |
+| la_gain_margin | >= 10 dB | 12.08 | 12.15 | 11.88 |  | met |
+| bias_startup | <= 0.5 us | 0.09967 | 0.1106 | 0.4113 |  | met |
+| bias_startup_ramp | <= 5 % | 0 | 0.0001575 | 0 |  | met |
+| model_agreement | <= 3 pp | 0.436 | 0.433 | 1.13 |  | met |
 | logic_bench | <= 0 | 0 |  |  |  | met |
 | logic_bench_checks | >= 100 | 2.556e+05 |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  | met |
@@ -116,40 +116,50 @@ reason.
 | logic_setup | >= 0 ns | 0.3331 |  |  |  | met |
 | logic_hold | >= 0 ns | 0.0986 |  |  |  | met |
 | logic_derate | >= 5 % | 5 |  |  |  | met |
-| wakeup_charged | <= 2 us | 1.069 | 1.327 | 0.8813 |  | met |
-| precharge_error | <= 2 % | 0.8328 | 1.125 | 0.8387 |  | met |
-| precharge_done | <= 0.8 us | 0.3931 | 0.4379 | 0.3141 |  | met |
-| wakeup_overshoot | <= 5 % | 0.433 | 0.403 | 1.136 |  | met |
-| la_quiescent_mismatch | <= 3.3 mA |  |  |  | 2.628 | met |
-| la_offset_mismatch | >= -10 <= 10 mV |  |  |  | 6.262 | met |
-| la_slew_rise | >= 37 V/us | 68.83 | 38.59 | 90.38 |  | met |
-| la_slew_fall | >= 37 V/us | 76.75 | 45.61 | 85.85 |  | met |
-| fc_balance_dc | <= 10 % | 4.664 | 5.692 | 4.501 |  | met |
-| il_error | <= 5 % | 1.805 | 9 | 0.533 |  | pending, missed |
-| il_drift | <= 2 % | 1.216 | 5.829 | 1.979 |  | pending, missed |
-| twotone_il_error | <= 5 % | 3.03 | 0.101 | 8.74 |  | pending, missed |
-| twotone_il_drift | <= 2 % | 9.744 | 12.3 | 10.35 |  | pending, missed |
-| twotone_tracking | <= 40 mV | 19.21 | 30.9 | 17.52 |  | met |
+| wakeup_charged | <= 2 us | 1.215 | 1.562 | 0.9231 |  | met |
+| precharge_error | <= 2 % | 0.6133 | 0.9362 | 0.7584 |  | met |
+| precharge_done | <= 0.8 us | 0.4125 | 0.4557 | 0.3318 |  | met |
+| precharge_error_mismatch | <= 2 % |  |  |  | 0.952 | met |
+| precharge_done_mismatch | <= 0.8 us |  |  |  | 0.4439 | met |
+| wakeup_overshoot | <= 5 % | 0.482 | 0.603 | 0.512 |  | met |
+| la_quiescent_mismatch | <= 3.3 mA |  |  |  | 2.595 | met |
+| la_offset_mismatch | >= -10 <= 10 mV |  |  |  | 12.55 | pending, missed |
+| la_saturation | >= 100 mV | 161.2 | 107.3 | 131.5 |  | met |
+| la_slew_rise | >= 37 V/us | 73.26 | 41.63 | 91.11 |  | met |
+| la_slew_fall | >= 37 V/us | 79.5 | 57.2 | 86.21 |  | met |
+| fc_balance_dc | <= 10 % | 5.872 | 6.601 | 5.301 |  | met |
+| il_error | <= 5 % | 2.741 | 7.765 | 2.08 |  | pending, missed |
+| il_drift | <= 2 % | 0.038 | 11.65 | 3.041 |  | pending, missed |
+| twotone_il_error | <= 5 % | 1.561 | 6.867 | 9.018 |  | pending, missed |
+| twotone_il_drift | <= 2 % | 9.414 | 15.53 | 10.42 |  | pending, missed |
+| twotone_tracking | <= 40 mV | 19.19 | 33.37 | 10.96 |  | met |
 | twotone_complete | >= 3.45 us | 3.45 | 3.45 | 3.45 |  | met |
 
-Run: extracted pstage and gdrv, other blocks schematic, controller cosimulated; .ci/run on a clean clone of commit 2a572aa on 2026-12-20, signoff run signoff/ermtrack.toml SIGNOFF OPEN, 67 minutes on 8 cores; the mismatch column is the worst of the fixed-seed samples at tt.
+Run: extracted pstage and gdrv, other blocks schematic, controller cosimulated; .ci/run on a clean clone of commit 5dd0d62 on 2026-12-20, signoff run signoff/ermtrack.toml SIGNOFF FAIL (quiescent_mismatch missed and not yet listed); the mismatch column is the worst of the fixed-seed samples at tt, or three sigma where the row is judged so.
 <!-- end of results -->
 
-Every locked row of the modulator's function is met at all three corners on this
-run: tracking 16.6 to 29.3 mV (at most 40) with 4.0 to 6.9 ns of delay, wake-up in
-0.94 to 1.29 us with CF within 5 %, CF within 1.4 to 3.1 % of VIN/2 while tracking,
-and 66.3 % efficiency at tt. The averaged model's efficiency lies within 0.28 to
-0.91 percentage points of the transistors' at each corner, and the controller
-passes its bench (255,562 checks), its reset test and the stock OpenROAD flow
-with 0.33 ns of setup and 0.10 ns of hold slack. Two locked rows are still missed
-and stand in `signoff/pending` with their attempts. Ripple reaches 22.6 to 28.2 mV
-at ff_hot, and two of the eight wake-up samples at tt and 0.8 V stay outside 5 %
-in the first balance swaps. The switcher's share of the load's mean current
-(rows `il_error` and `il_drift` of the project's own) is within 1.8 % at tt and
-ff_hot and overshoots by 9 % at ss_cold. The quiescent and power-down figures leave
-out the controller's own current, because runs with its cells at transistor level
-did not finish within an hour of CPU (`controller_cells`). The sign-off took 437
-core-minutes against the 150 planned.
+The modulator's function is met at all three corners on this run: tracking 8.6 to
+30.7 mV (at most 40) with 4.4 to 7.4 ns of delay, ripple 9.9 to 17.5 mV at 0.8,
+1.65 and 2.4 V (at most 20), wake-up in 0.90 to 1.52 us with CF within 5 % (1.15 to
+1.30 us over the mismatch samples at tt), CF within 1.5 to 2.9 % of VIN/2 while
+tracking, and 66.3 % efficiency at tt. Each ripple window holds three or more whole
+switching periods of the settled stage. At ss_cold and 1.65 V the stage holds VIN/2
+and its balance swaps carry the load, and that point gives the largest ripple. The
+amplifier stays saturated with at least 107 mV to spare at every corner and keeps
+47.5 deg and 11.9 dB of margin at every loaded point from -50 to +50 mA. The
+precharge ends within 0.95 % of VIN/2 on every mismatch sample, whichever balance
+comparator trips first. The averaged model's efficiency lies within 0.43 to 1.13
+percentage points of the transistors' at each corner, and the controller passes
+its bench, its reset test and the stock OpenROAD flow. One locked row is missed on
+this run: quiescent current over mismatch reads 4.004 mA on one of eight samples
+(3.63 mA nominal, which was 2.99 mA before the amplifier was resized), so the run
+ended SIGNOFF FAIL, and the row now stands in `signoff/pending`. The other rows
+still missed are the amplifier's offset judged as three sigma (12.5 mV against
+10 mV) and the switcher's share of the load's mean current (rows `il_error` and
+`il_drift` of the project's own), which overshoots by 7.8 % at ss_cold. The
+quiescent and power-down figures leave out the controller's own current, because
+runs with its cells at transistor level did not finish within an hour of CPU
+(`controller_cells`).
 
 The datasheet (`doc/datasheet.rst`) gives the same figures with its typical curves.
 
@@ -161,7 +171,7 @@ estimated at about 105 nF at ss_cold, by scaling the `precharge` bench's 0.41 us
 and 2.4 V of the earlier sign-off run of commit 1a0f0a7 (4.78 % at 56 nF, extracted
 stage and drivers, other blocks schematic), or 37 nF if the balance loop's latency
 on silicon is 75 ns rather than the 30 to 40 ns seen in the cosimulation. The run
-under the table gives at most 5.69 % (ss_cold, 1.65 V). Neither bound was swept in
+under the table gives at most 6.60 % (ss_cold, 2.4 V). Neither bound was swept in
 the whole circuit.
 
 In the same run the drawn power stage and its drivers pass their own sign-off
