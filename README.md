@@ -159,7 +159,8 @@ still missed are the amplifier's offset judged as three sigma (12.5 mV against
 `il_drift` of the project's own), which overshoots by 7.8 % at ss_cold. The
 quiescent and power-down figures leave out the controller's own current, because
 runs with its cells at transistor level did not finish within an hour of CPU
-(`controller_cells`).
+(`controller_cells`). The sign-off took 588 core-minutes and 96 minutes on 8 cores,
+against the 150 core-minutes planned.
 
 The datasheet (`doc/datasheet.rst`) gives the same figures with its typical curves.
 
