@@ -679,7 +679,10 @@ Two further faults concern the sign-off rather than a block. The
 benches were started in the order of the configuration, and
 ``track_twotone``, listed after the block benches, ran alone on three of
 eight cores for the last quarter of an hour. The long whole-circuit
-benches are now listed first. Magic's extraction wrote the parasitic
+benches are now listed first, but in the clean-clone run of commit
+5dd0d62 the benches started in the order of their rows, locked rows
+first, and ``track_twotone``, whose rows are the project's own, again
+ran at the end. Not fixed, listed under ``cpu_budget``. Magic's extraction wrote the parasitic
 capacitors of the merged netlists in a new order at every build, and two
 builds of one commit differed in 44 lines of ``pstage_merged.spice``, so
 whole-circuit figures moved in the second or third digit between runs.
