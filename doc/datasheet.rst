@@ -167,7 +167,10 @@ averaged model with the parameters fitted at tt (``make backoff``, page
 The figure below shows the output ripple at DC against VOUT at tt. It
 comes from the transistors, with the extracted stage and drivers and
 the other blocks schematic, from the run of ``make ripple_vout`` named in
-its caption.
+its caption. That run was made on commit 846dd32, before the amplifier
+was resized and the ripple record was made to start settled, so its
+figures are those of the earlier design. The ripple rows of section 4
+come from the current one.
 
 .. image:: ripple_vout.png
 
