@@ -40,5 +40,6 @@ meas tran ready find v(ready_b) at=3u
 let iq_ma = -(ibat + i18) * 1e3
 echo "iq_ma = $&iq_ma"
 echo "ready_v = $&ready"
+rusage all
 .endc
 .end

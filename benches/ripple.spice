@@ -50,5 +50,6 @@ set wr_vecnames
 save v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(xb.lx_b)
 tran 0.5n 9u 0 1n
 wrdata ripple.dat v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(xb.lx_b)
+rusage all
 .endc
 .end

@@ -50,5 +50,6 @@ echo "ipd_start_ua = $&ipd_start_ua"
 echo "ipd_burst_ua = $&ipd_burst_ua"
 echo "ipd_ua = $&ipd_ua"
 echo "burst_ready_v = $&ready_max"
+rusage all
 .endc
 .end

@@ -52,5 +52,6 @@ let l_henry = @l.xb.lout[inductance] + 0*time
 let cload_farad = @cload[capacitance] + 0*time
 let dcr_ohm = @r.xb.rout[resistance] + 0*time
 wrdata track.dat v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(xb.lout_n) v(xb.vin) v(vbat) v(v18) i(vbat) i(v18) cf_farad l_henry cload_farad dcr_ohm
+rusage all
 .endc
 .end

@@ -40,5 +40,6 @@ set wr_vecnames
 save v(env) v(en_s) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(xb.vin)
 tran 0.5n 3.2u 0 1n
 wrdata wake.dat v(env) v(en_s) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(xb.vin)
+rusage all
 .endc
 .end
