@@ -39,6 +39,10 @@ cload vout_b 0 100p
 
 * The record stops after three envelope periods from 2.0 us, the window
 * in which efficiency is taken.
+* ngspice tightens trtol to 1 when XSPICE devices are in the circuit.
+* Its default of 7 halves the CPU time (doc/signoff_time.rst, section 2).
+.options xtrtol=7
+
 .control
 set num_threads=1
 set wr_singlescale

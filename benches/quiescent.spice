@@ -30,6 +30,10 @@ cload vout_b 0 100p
 
 .ic v(xb.cfp_b)={vdd/2} v(xb.cfn_b)=0
 
+* ngspice tightens trtol to 1 when XSPICE devices are in the circuit.
+* Its default of 7 halves the CPU time (doc/signoff_time.rst, section 2).
+.options xtrtol=7
+
 .control
 set num_threads=1
 save v(vout_b) i(vbat) i(v18) v(ready_b)

@@ -43,6 +43,10 @@ cload vout_b 0 100p
 * hand-over sensed from LX cost the run twice the CPU time.
 ipreset xb.lout_n xb.lx_b pwl(0 {vset/50} 0.9u {vset/50} 0.905u 0)
 
+* ngspice tightens trtol to 1 when XSPICE devices are in the circuit.
+* Its default of 7 halves the CPU time (doc/signoff_time.rst, section 2).
+.options xtrtol=7
+
 .control
 set num_threads=1
 set wr_singlescale

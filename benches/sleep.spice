@@ -31,6 +31,9 @@ cload vout_b 0 100p
 
 .ic v(xb.cfp_b)={vdd/2} v(xb.cfn_b)=0
 
+* No xtrtol here: tens of nA over 0.4 us is a charge at the scale of the
+* truncation-error tolerance, and trtol = 7 read five times the current.
+
 .control
 set num_threads=1
 save i(vbat) i(v18) v(ready_b)

@@ -599,3 +599,39 @@ the swaps' visits now count as the periods, and the window runs from the
 first visit after that dwell begins to the last, taking in the loop's
 occasional move.
 
+
+8.6 Swap visits standing in for the loop's period
+-------------------------------------------------
+Where one VIN/2 dwell covered most of the ripple record, the swaps'
+visits from the start of that dwell were taken as the periods, even after
+the dwell had ended. At ss_cold and 1.65 V the window then left out the
+loop's moves to VIN and to 0 and read 17.5 mV. The loop's periods and the
+swaps' periods are now counted apart, the window spans whole loop
+periods wherever the loop moves, and visits count only inside their own
+dwell. Over one loop period the same operating point reads 21.5 to
+22.5 mV against 20 mV, so the ``ripple`` row is listed as missed.
+
+9. Sign-off run time
+====================
+
+The figures of this section come from ``signoff sim`` runs of the
+whole-circuit benches at tt, with ``pstage`` and ``gdrv`` extracted and
+the other blocks on the schematic (``doc/signoff_time.rst``).
+
+9.1 Truncation error tightened by the cosimulation
+--------------------------------------------------
+With the controller's ``d_cosim`` and bridges in the circuit, ngspice
+reduces trtol from 7 to 1, and every whole-circuit run took two to two
+and a half times the time points that it needs. The decks now set
+``xtrtol = 7``. The ``sleep`` deck keeps trtol at 1, because its current
+of tens of nA over 0.4 us is a charge at the scale of the truncation-error
+tolerance, and with trtol at 7 it read 0.0515 uA where it reads 0.0098 uA.
+
+9.2 Undamped VDD18 rail
+-----------------------
+VDD18 reached the level shifters and comparator outputs through 0.5 nH
+of pin with only the 1 pF pad on chip, and with the ground pin it rang at
+about 5 GHz with a Q of several hundred after every controller output
+edge. Each edge cost a train of 5 to 20 ps time steps. 50 pF of MIM
+capacitance in series with 4.6 ohm of poly now damps it, as the stage's
+own decoupling does for VIN.

@@ -674,6 +674,51 @@ whole-circuit runs), at the corners named.
        met, listed.
      - ``la_offset_mismatch`` (``statistic = "3sigma"``);
        ``make la_mismatch`` (``doc/la_mismatch.rst``).
+   * - SR-17
+     - The sign-off took 588 core-minutes and 96 minutes on 8 cores in the
+       clean-clone run of commit 5dd0d62, against 150 core-minutes, and
+       could not have finished on a machine of 2 cores. A ``quiescent``
+       run spent 17,480 accepted and 5,577 rejected time points on 3 us,
+       because ngspice tightens trtol to 1 when XSPICE devices are in the
+       circuit.
+     - high
+     - Where the time goes is measured for every whole-circuit bench
+       (``doc/signoff_time.rst``, section 1). Every whole-circuit deck
+       but ``sleep`` sets ``xtrtol = 7``, ngspice's default, after a run
+       of each bench at tt and at its least-margin corner with and
+       without it, from one commit (section 2). VDD18 gets damped
+       decoupling (50 pF and 4.6 ohm), which ends the 5 GHz ringing of its
+       pins; ``gdrv`` is simulated from its merged extraction;
+       ``wakeup_charged`` keeps only CF at 1.3 x VIN/2, because its start
+       at VIN/2 ran ``wake``'s own wake-up. No locked row, corner, level
+       or sample was given up and no record was shortened. SIGNOFF_RESULT
+     - ``.ci/run`` prints the sign-off's CPU time against 150
+       core-minutes and the wall time of ``make check`` against 40
+       minutes; ``doc/signoff_time.rst``; ``cpu_budget`` in
+       ``signoff/pending`` while the figure is missed.
+   * - SR-20
+     - ``measure/ripple.py`` fell back on the balance swaps' visits
+       whenever the hysteretic loop gave fewer than three periods. At
+       ss_cold and 1.65 V the loop moves to VIN about every 5 us, so the
+       1.2 to 9 us window held less than two loop periods, and visits
+       after the held dwell had ended still counted.
+     - medium
+     - The measurement prints ``loop_periods`` and ``swap_periods``
+       apart. Where the loop moves, the window runs over its whole
+       periods, at least one, and the swaps' visits count only inside
+       the VIN/2 dwells that lie in that window, bounded by both ends of
+       the dwell. Where the loop does not move, the swaps inside the one
+       held dwell are the periods. A loop that moves without closing a
+       period gives no figure. At ss_cold and 1.65 V the window now takes
+       in the loop's moves to VIN and to 0, and ``ripple`` reads 21.5 mV
+       (one loop period and 18 swap periods, run without ``xtrtol``) and
+       22.5 mV (four loop periods, with it) against 20 mV, where the
+       swaps alone had read 17.5 mV. Not met, listed.
+     - ``tests/test_measure.py``: one loop move among swaps fails, visits
+       after their dwell are not counted, one loop period among swaps
+       passes and spans the window, a held record counts its swaps, and
+       a record without VIN or garbled fails; ``ripple`` at every level
+       and corner.
 
 Two further faults concern the sign-off rather than a block. The
 benches were started in the order of the configuration, and

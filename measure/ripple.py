@@ -7,6 +7,7 @@ import argparse
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple, Optional
 
 import numpy as np
 
@@ -14,12 +15,27 @@ from measure.track import balance_error_pct
 from measure.waveform import WaveformError, read_wrdata, signal, window
 
 MIN_PERIODS = 3
+HALF        = 1    # level number of VIN/2
 
 # A balance swap visits the other level of the pair for two clock periods
 # (40 ns), and the commutation rings for a few ns. Neither is a period of
 # the hysteretic loop, so a level counts only after three clock periods.
-MIN_DWELL = 60e-9
-SWAP_VISIT = 20e-9
+MIN_DWELL   = 60e-9
+SWAP_VISIT  = 20e-9
+
+
+class Window(NamedTuple):
+    """Ripple window and the whole periods of the loop and of the swaps in it."""
+
+    first: Optional[float]
+    last: Optional[float]
+    loop_moves: int
+    loop_periods: int
+    swap_periods: int
+
+    @property
+    def periods(self):
+        return self.loop_periods + self.swap_periods
 
 
 def ripple_pp(time, values, start, stop):
@@ -71,22 +87,49 @@ def rising_edges(time, level, min_dwell=MIN_DWELL):
 
 
 def switching_window(time, lx, vin, start, stop):
-    """(first edge, last edge, whole periods) of the stage within [start, stop].
+    """Ripple window of the stage within [start, stop], as a Window.
 
     Near VIN/2 one period of the loop can cross both bands, with a move
     from 0 to VIN/2 and another from VIN/2 to VIN, so a period runs from one
     move to the next move between the same two levels. The kind of move
     that gives the most whole periods sets the window.
+
+    A loop with fewer than MIN_PERIODS whole periods still sets the window,
+    and the balance swaps in the VIN/2 dwells between its moves make up the
+    count. A loop that moves without closing a period gives no window,
+    because the swaps alone would cut its excursion in half or leave it
+    out. Only where the loop does not move and VIN/2 is held throughout are
+    the swaps the periods.
     """
     mask = window(time, start, stop)
     inside = np.flatnonzero(mask)
+    if len(inside) < 2:
+        raise WaveformError(f"fewer than two samples between {start:.3g} and {stop:.3g} s")
+    if np.any(vin[inside] <= 0):
+        raise WaveformError(f"VIN not positive between {start:.3g} and {stop:.3g} s")
+    time = time[inside]
     level = stage_level(lx[inside], vin[inside])
-    best = whole_periods(rising_moves(time[inside], level))
-    if best[2] < MIN_PERIODS:
-        swaps = whole_periods(swap_moves(time[inside], level))
-        if swaps[2] > best[2]:
-            best = swaps
-    return best
+    dwells = settled_dwells(time, level)
+    moves = max(len(dwells) - 1, 0)
+
+    # Loop cycling
+    first, last, loop = whole_periods(rising_moves(time, level))
+    if loop >= MIN_PERIODS:
+        return Window(first, last, moves, loop, 0)
+
+    # Slow loop among swaps
+    if moves:
+        if not loop:
+            return Window(None, None, moves, 0, 0)
+        held = [dwell for dwell in dwells if dwell[0] == HALF and first <= dwell[1] and dwell[2] <= last]
+        swaps = sum(whole_periods(swap_visits(time, level, dwell))[2] for dwell in held)
+        return Window(first, last, moves, loop, swaps)
+
+    # VIN/2 held throughout
+    if not dwells or dwells[0][0] != HALF:
+        return Window(None, None, 0, 0, 0)
+    first, last, swaps = whole_periods(swap_visits(time, level, dwells[0]))
+    return Window(first, last, 0, 0, swaps)
 
 
 def whole_periods(moves):
@@ -99,25 +142,16 @@ def whole_periods(moves):
     return best
 
 
-def swap_moves(time, level):
-    """Moves up of the balance swaps' visits, from the start of the longest settled dwell.
+def swap_visits(time, level, dwell):
+    """Moves up of the balance swaps' visits inside one settled VIN/2 dwell.
 
-    A stage that holds VIN/2 for most of the record and regulates through
-    its balance swaps, with a move of the hysteretic loop now and then, has
-    the swaps as its switching. The loop's own moves count among the
-    visits, so the window takes them in. A dwell shorter than half the
-    record is a loop that cycles, and gives no visits. Ringing shorter than
-    SWAP_VISIT is not a visit.
+    The dwell's start and end both bound the visits, so that a visit after
+    the loop has left VIN/2 never counts towards this dwell. Ringing shorter
+    than SWAP_VISIT is not a visit.
     """
-    dwells = settled_dwells(time, level)
-    if not dwells:
-        return []
-    held, since, until = max(dwells, key=lambda dwell: dwell[2] - dwell[1])
-    if until - since < (time[-1] - time[0]) / 2:
-        return []
-    visits = rising_moves(time, level, SWAP_VISIT)
-    return [(moment, before, after) for moment, before, after in visits
-            if moment > since and (before == held or after == held)]
+    _, since, until = dwell
+    part = (time >= since) & (time < until)
+    return rising_moves(time[part], level[part], SWAP_VISIT)
 
 
 def main(argv=None):
@@ -132,21 +166,27 @@ def main(argv=None):
         waves = read_wrdata(data)
         time = signal(waves, "time")
         vin = signal(waves, "v(vbat)")
-        first, last, periods = switching_window(time, signal(waves, "v(xb.lx_b)"), vin, args.start, args.stop)
-        print(f"periods = {periods}")
-        if periods < MIN_PERIODS:
-            raise WaveformError(f"{periods} whole switching periods between {args.start:.3g} and "
+        found = switching_window(time, signal(waves, "v(xb.lx_b)"), vin, args.start, args.stop)
+        print(f"loop_periods = {found.loop_periods}")
+        print(f"swap_periods = {found.swap_periods}")
+        print(f"periods = {found.periods}")
+        if found.loop_moves and not found.loop_periods:
+            raise WaveformError(f"the hysteretic loop moves {found.loop_moves} times between {args.start:.3g} and "
+                                f"{args.stop:.3g} s but closes no whole period, so the record is too short "
+                                f"for its ripple")
+        if found.periods < MIN_PERIODS:
+            raise WaveformError(f"{found.periods} whole switching periods between {args.start:.3g} and "
                                 f"{args.stop:.3g} s, fewer than {MIN_PERIODS}")
-        ripple = ripple_pp(time, signal(waves, "v(vout_b)"), first, last)
+        ripple = ripple_pp(time, signal(waves, "v(vout_b)"), found.first, found.last)
         balance = balance_error_pct(time, signal(waves, "v(xb.cfp_b)"), signal(waves, "v(xb.cf_bottom)"),
-                                    vin, first, last)
+                                    vin, found.first, found.last)
     except WaveformError as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
 
-    print(f"fsw_mhz = {periods / (last - first) / 1e6:.3f}")
-    print(f"window_start_us = {first * 1e6:.4f}")
-    print(f"window_stop_us = {last * 1e6:.4f}")
+    print(f"fsw_mhz = {found.periods / (found.last - found.first) / 1e6:.3f}")
+    print(f"window_start_us = {found.first * 1e6:.4f}")
+    print(f"window_stop_us = {found.last * 1e6:.4f}")
     print(f"ripple_mv = {ripple * 1e3:.3f}")
     print(f"vcf_error_pct = {balance:.3f}")
     return 0

@@ -18,6 +18,16 @@ xls_laen  LAEN   VDD18 VIN VSS LAEN_H  LAEN_HB  lshift
 xls_bias  BIASEN VDD18 VIN VSS BIAS_H  BIAS_HB  lshift
 
 * ----------------------------------------------------------------------
+* Damped VDD18 decoupling
+* ----------------------------------------------------------------------
+* Without it the VDD18 and ground pins (1 nH) ring with the 1 pF pad at
+* about 5 GHz after every controller edge, with a Q of several hundred.
+* 50 pF gives 4.5 ohm of characteristic impedance with the pins, and the
+* series resistor damps it to a Q of about one.
+xcdec18 VDD18 dec18 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=28 m=28
+xrdec18 dec18 VSS sky130_fd_pr__res_generic_po W=21 L=2 m=1
+
+* ----------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------
 xbias VIN VSS VDD18 BIAS_H BIAS_HB RDY IBLA IBHC IBFC bias

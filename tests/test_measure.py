@@ -160,20 +160,23 @@ def test_ripple_known():
     assert ripple.ripple_pp(time, triangle, 0.5e-6, 1.5e-6) == pytest.approx(0.010, rel=0.01)
 
 
-def run_ripple(capsys, name, start, stop):
-    status = ripple.main(["--data", str(CASES / name), "--start", str(start), "--stop", str(stop)])
+def run_ripple(capsys, data, start, stop):
+    status = ripple.main(["--data", str(data), "--start", str(start), "--stop", str(stop)])
+    captured = capsys.readouterr()
     figures = {}
-    for line in capsys.readouterr().out.splitlines():
+    for line in captured.out.splitlines():
         key, value = line.split(" = ")
         figures[key] = float(value)
-    return status, figures
+    return status, figures, captured.err
 
 
 def test_ripple_over_whole_periods(capsys):
     # 2.5 MHz, 12 mV triangle and CF 2 % high, after a start-up with a 50 mV
     # overshoot and CF 9 % low that the window must leave out
-    status, figures = run_ripple(capsys, "ripple_triangle.dat", 0.2e-6, 2.6e-6)
+    status, figures, _ = run_ripple(capsys, CASES / "ripple_triangle.dat", 0.2e-6, 2.6e-6)
     assert status == 0
+    assert figures["loop_periods"] == 5
+    assert figures["swap_periods"] == 0
     assert figures["periods"] == 5
     assert figures["fsw_mhz"] == pytest.approx(2.5, rel=1e-3)
     assert figures["window_start_us"] == pytest.approx(0.5, abs=1e-4)
@@ -183,22 +186,23 @@ def test_ripple_over_whole_periods(capsys):
 
 
 def test_ripple_three_periods_pass(capsys):
-    status, figures = run_ripple(capsys, "ripple_triangle.dat", 0.2e-6, 1.95e-6)
+    status, figures, _ = run_ripple(capsys, CASES / "ripple_triangle.dat", 0.2e-6, 1.95e-6)
     assert status == 0
+    assert figures["loop_periods"] == 3
     assert figures["periods"] == 3
     assert figures["ripple_mv"] == pytest.approx(12.0, rel=1e-3)
 
 
 def test_ripple_two_periods_fail(capsys):
-    status, figures = run_ripple(capsys, "ripple_triangle.dat", 0.2e-6, 1.55e-6)
+    status, figures, _ = run_ripple(capsys, CASES / "ripple_triangle.dat", 0.2e-6, 1.55e-6)
     assert status == 1
-    assert figures == {"periods": 2}
+    assert figures == {"loop_periods": 2, "swap_periods": 0, "periods": 2}
 
 
 def test_ripple_without_switching_fails(capsys):
-    status, figures = run_ripple(capsys, "ripple_held.dat", 0.2e-6, 4e-6)
+    status, figures, _ = run_ripple(capsys, CASES / "ripple_held.dat", 0.2e-6, 4e-6)
     assert status == 1
-    assert figures == {"periods": 0}
+    assert figures == {"loop_periods": 0, "swap_periods": 0, "periods": 0}
 
 
 def square(time, period, duty, low, high):
@@ -242,10 +246,10 @@ def test_period_across_both_bands():
     phase = time % 1e-6
     lx = np.select([phase < 0.4e-6, phase < 0.6e-6, phase < 0.8e-6], [0.0, 1.65, 3.3], 1.65)
     vin = np.full_like(time, 3.3)
-    first, last, periods = ripple.switching_window(time, lx, vin, 0.2e-6, 4.9e-6)
-    assert periods == 4
-    assert first == pytest.approx(0.4e-6, abs=0.1e-9)
-    assert last == pytest.approx(4.4e-6, abs=0.1e-9)
+    found = ripple.switching_window(time, lx, vin, 0.2e-6, 4.9e-6)
+    assert (found.loop_periods, found.swap_periods) == (4, 0)
+    assert found.first == pytest.approx(0.4e-6, abs=0.1e-9)
+    assert found.last == pytest.approx(4.4e-6, abs=0.1e-9)
 
 
 @pytest.mark.parametrize("held, swap", [(1.65, 3.3), (1.65, 0.0)])
@@ -256,29 +260,120 @@ def test_swaps_are_the_periods_of_a_held_level(held, swap):
     lx = np.where((phase > 0.1e-6) & (phase < 0.14e-6), swap, held)
     lx = np.where(time < 1e-6, 3.3, lx)
     vin = np.full_like(time, 3.3)
-    first, last, periods = ripple.switching_window(time, lx, vin, 0.2e-6, 2.95e-6)
-    assert periods == 7
-    assert first == pytest.approx(1.1e-6 if swap > held else 1.14e-6, abs=0.1e-9)
-    assert last - first == pytest.approx(1.75e-6, abs=0.1e-9)
+    found = ripple.switching_window(time, lx, vin, 1.05e-6, 2.95e-6)
+    assert (found.loop_moves, found.loop_periods, found.swap_periods) == (0, 0, 7)
+    assert found.first == pytest.approx(1.1e-6 if swap > held else 1.14e-6, abs=0.1e-9)
+    assert found.last - found.first == pytest.approx(1.75e-6, abs=0.1e-9)
 
-
-def test_swaps_with_one_loop_move_keep_the_move_in_the_window():
-    # VIN/2 held from 0.2 us with swaps every 250 ns, and one 250 ns move to VIN at 3.2 us
-    time = sampled(4e-6, 0.05e-9)
-    phase = time % 0.25e-6
-    lx = np.where((phase > 0.1e-6) & (phase < 0.14e-6), 3.3, 1.65)
-    lx = np.where((time > 3.2e-6) & (time < 3.45e-6), 3.3, lx)
-    lx = np.where(time < 0.2e-6, 0.0, lx)
-    first, last, periods = ripple.switching_window(time, lx, np.full_like(time, 3.3), 0.1e-6, 3.95e-6)
-    assert periods >= 3
-    assert first < 3.2e-6 < last
+    # the settling move inside the window is the loop's, and closes no period
+    found = ripple.switching_window(time, lx, vin, 0.2e-6, 2.95e-6)
+    assert (found.loop_moves, found.periods, found.first) == (1, 0, None)
 
 
 def test_held_level_without_swaps_has_no_period():
     time = sampled(3e-6, 0.05e-9)
     lx = np.where(time < 1e-6, 3.3, 1.65)
-    _, _, periods = ripple.switching_window(time, lx, np.full_like(time, 3.3), 0.2e-6, 2.9e-6)
-    assert periods == 0
+    found = ripple.switching_window(time, lx, np.full_like(time, 3.3), 1.05e-6, 2.9e-6)
+    assert (found.loop_moves, found.periods) == (0, 0)
+
+
+# ----------------------------------------------------------------------
+# Slow loop among balance swaps
+# ----------------------------------------------------------------------
+def slow_loop(ns, excursions, swap=3.3):
+    """LX holding VIN/2 with a 40 ns swap visit every 250 ns, and 250 ns at VIN from each excursion (ns)."""
+    lx = np.where((ns % 250 >= 100) & (ns % 250 < 140), swap, 1.65)
+    for move in excursions:
+        lx = np.where((ns >= move) & (ns < move + 250), 3.3, lx)
+    return lx
+
+
+def slow_loop_record(path, excursions, vin=3.3):
+    # VOUT 4 mV up during every visit to VIN and 10 mV up during the loop's
+    # own, CF 2 % high from 1 to 6.5 us and 9 % low elsewhere, and 30 mV
+    # spikes at 0.8 and 7.5 us that only a window too wide would take in
+    ns = np.arange(0, 9001)
+    time = ns * 1e-9
+    lx = slow_loop(ns, excursions)
+    vout = 1.65 + 0.004 * (lx > 2.5)
+    for move in excursions:
+        vout = np.where((ns >= move) & (ns < move + 250), 1.66, vout)
+    vout = np.where((ns == 800) | (ns == 7500), 1.68, vout)
+    vcf = np.where((ns >= 1000) & (ns <= 6500), 1.683, 1.5015)
+
+    columns = [time, np.full_like(time, 1.65), vout, vcf, np.zeros_like(time), np.full_like(time, vin), lx]
+    header = "time v(env) v(vout_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(xb.lx_b)"
+    np.savetxt(path, np.column_stack(columns), fmt="%.9g", header=header, comments="")
+    return path
+
+
+def test_one_loop_move_among_swaps_is_not_three_periods(capsys, tmp_path):
+    path = slow_loop_record(tmp_path / "ripple.dat", [3200])
+    status, figures, error = run_ripple(capsys, path, 0.1e-6, 3.95e-6)
+    assert status == 1
+    assert figures == {"loop_periods": 0, "swap_periods": 0, "periods": 0}
+    assert "closes no whole period" in error
+
+
+@pytest.mark.parametrize("swap, first_visit", [(3.3, 1600), (0.0, 1640)])
+def test_visits_count_only_inside_their_dwell(swap, first_visit):
+    # the loop leaves VIN/2 at 1.25 and 6.25 us, each time for 250 ns
+    ns = np.arange(0, 9001)
+    time = ns * 1e-9
+    level = ripple.stage_level(slow_loop(ns, [1250, 6250], swap), np.full_like(time, 3.3))
+    dwells = ripple.settled_dwells(time, level)
+    assert [dwell[0] for dwell in dwells] == [1, 2, 1, 2, 1]
+    held = dwells[2]
+    assert (held[1], held[2]) == pytest.approx((1.5e-6, 6.25e-6), abs=0.1e-9)
+
+    visits = ripple.swap_visits(time, level, held)
+    assert len(visits) == 19
+    assert visits[0][0] == pytest.approx(first_visit * 1e-9, abs=0.1e-9)
+    assert visits[-1][0] == pytest.approx((first_visit + 4500) * 1e-9, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("swap", [3.3, 0.0])
+def test_one_loop_period_among_swaps_spans_the_window(swap):
+    ns = np.arange(0, 9001)
+    time = ns * 1e-9
+    lx = slow_loop(ns, [1250, 6250], swap)
+    # two 30 ns dips back to VIN/2 in each of the loop's VIN dwells, which are not swaps
+    lx = np.where((ns % 5000 >= 1330) & (ns % 5000 < 1360) | (ns % 5000 >= 1400) & (ns % 5000 < 1430), 1.65, lx)
+    found = ripple.switching_window(time, lx, np.full_like(time, 3.3), 0.5e-6, 9e-6)
+    assert (found.loop_moves, found.loop_periods, found.swap_periods) == (4, 1, 18)
+    assert found.first == pytest.approx(1.25e-6, abs=0.1e-9)
+    assert found.last == pytest.approx(6.25e-6, abs=0.1e-9)
+
+
+def test_one_loop_period_among_swaps_passes(capsys, tmp_path):
+    path = slow_loop_record(tmp_path / "ripple.dat", [1250, 6250])
+    status, figures, _ = run_ripple(capsys, path, 0.5e-6, 9e-6)
+    assert status == 0
+    assert (figures["loop_periods"], figures["swap_periods"], figures["periods"]) == (1, 18, 19)
+    assert figures["fsw_mhz"] == pytest.approx(3.8, rel=1e-3)
+    assert figures["window_start_us"] == pytest.approx(1.25, abs=1e-3)
+    assert figures["window_stop_us"] == pytest.approx(6.25, abs=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["vcf_error_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_held_record_counts_the_swaps(capsys, tmp_path):
+    path = slow_loop_record(tmp_path / "ripple.dat", [])
+    status, figures, _ = run_ripple(capsys, path, 1.2e-6, 6.4e-6)
+    assert status == 0
+    assert (figures["loop_periods"], figures["swap_periods"], figures["periods"]) == (0, 20, 20)
+    assert figures["fsw_mhz"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["window_start_us"] == pytest.approx(1.35, abs=1e-3)
+    assert figures["window_stop_us"] == pytest.approx(6.35, abs=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_ripple_rejects_a_record_without_vin(capsys, tmp_path):
+    path = slow_loop_record(tmp_path / "ripple.dat", [1250, 6250], vin=0.0)
+    status, figures, error = run_ripple(capsys, path, 0.5e-6, 9e-6)
+    assert status == 1
+    assert figures == {}
+    assert "VIN" in error
 
 
 def test_falling_edges_are_not_periods():
@@ -294,6 +389,10 @@ def test_ripple_needs_the_switch_node(tmp_path):
     lines = (CASES / "ripple_triangle.dat").read_text().splitlines()
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
     assert ripple.main(["--data", str(path), "--start", "0.2e-6", "--stop", "2.6e-6"]) == 1
+
+
+def test_ripple_rejects_a_garbled_record():
+    assert ripple.main(["--data", str(CASES / "garbled.dat"), "--start", "0", "--stop", "1e-9"]) == 1
 
 
 @pytest.mark.parametrize("first, second", [(0.8e-6, 1.4e-6), (1.4e-6, 0.8e-6)])

@@ -215,7 +215,7 @@ The following commands cover the work.
 |--------------------|---------------------------------------------------------------------------------------|
 | `make all`         | builds the netlists, draws and extracts `pstage` and `gdrv`, compiles the controller and the averaged model |
 | `make sim`         | runs the whole modulator on the envelope at tt and writes `doc/track_tt.png`           |
-| `make check`       | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and the sign-off's CPU time |
+| `make check`       | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and the sign-off's CPU time against its 150 core-minute budget (`.ci/run` adds the wall time against 40 minutes) |
 | `make la_mismatch` | runs the amplifier alone on 30 mismatch samples and writes `doc/la_mismatch.rst`       |
 | `make fccomp_mismatch` | runs the balance comparators on 30 mismatch samples and writes `doc/fccomp_mismatch.rst` |
 | `make crossed`     | runs each block's shortest bench at the crossed corners and writes `doc/crossed.rst`   |
@@ -253,7 +253,7 @@ Python 3 with numpy, matplotlib and pytest, and the SKY130 PDK under `$PDK_ROOT`
 | `measure/` | Python measurements that the benches call, with tests in `tests/`  |
 | `signoff/` | the configurations, the locked limits and the pending list; `crossed/` and `cells/` hold configurations that CI does not run |
 | `tests/`   | tests of the measurements, their cases and the planted faults      |
-| `doc/`     | datasheet, plan review, design notes, model, controller and record pages, plots |
+| `doc/`     | datasheet, plan review, design notes, model, controller, sign-off time and record pages, plots |
 
 ![VOUT against the envelope at tt](doc/track_tt.png)
 
