@@ -691,7 +691,10 @@ whole-circuit runs), at the corners named.
        pins; ``gdrv`` is simulated from its merged extraction;
        ``wakeup_charged`` keeps only CF at 1.3 x VIN/2, because its start
        at VIN/2 ran ``wake``'s own wake-up. No locked row, corner, level
-       or sample was given up and no record was shortened. SIGNOFF_RESULT
+       or sample was given up and no record was shortened. The clean-clone
+       run of commit 9b5d551 took 197 core-minutes (588 before) and
+       35 minutes of ``make check`` on 8 cores. The 150
+       core-minutes are not met, listed.
      - ``.ci/run`` prints the sign-off's CPU time against 150
        core-minutes and the wall time of ``make check`` against 40
        minutes; ``doc/signoff_time.rst``; ``cpu_budget`` in
@@ -710,10 +713,12 @@ whole-circuit runs), at the corners named.
        the dwell. Where the loop does not move, the swaps inside the one
        held dwell are the periods. A loop that moves without closing a
        period gives no figure. At ss_cold and 1.65 V the window now takes
-       in the loop's moves to VIN and to 0, and ``ripple`` reads 21.5 mV
-       (one loop period and 18 swap periods, run without ``xtrtol``) and
-       22.5 mV (four loop periods, with it) against 20 mV, where the
-       swaps alone had read 17.5 mV. Not met, listed.
+       in the loop's moves to VIN and to 0, and ``ripple`` reads
+       22.5 mV against 20 mV in the clean-clone run of commit
+       9b5d551, where the loop crosses both bands every 1.6 to
+       1.8 us. Without ``xtrtol`` the same point held VIN/2 for 4.8 us and
+       read 21.5 mV over one loop period that began on the start-up's
+       last move. The swaps alone had read 17.5 mV. Not met, listed.
      - ``tests/test_measure.py``: one loop move among swaps fails, visits
        after their dwell are not counted, one loop period among swaps
        passes and spans the window, a held record counts its swaps, and

@@ -341,4 +341,72 @@ the 2 us limit, which is one period of the loop at DC.
 4. The sign-off after the change
 ================================
 
-AFTER_TEXT
+The clean-clone run of ``.ci/run`` on commit 9b5d551 took 197
+core-minutes of sign-off on 8 cores (``ermtrack`` 185.5, ``pstage``
+9.2, ``gdrv`` 2.4) against 150, and ``make check`` 35
+minutes of wall time against 40. The budget is missed, and the miss stands
+in ``signoff/pending`` as ``cpu_budget``. Spread over 2 cores the same
+CPU time would take about 100 minutes, within CI's 2 hours; no run on a
+machine of 2 cores was made.
+
+The following table gives ngspice's analysis time of each whole-circuit
+bench in that run, summed over its runs, with its longest run. The rest
+of ``ermtrack``'s time goes to the model's block runs (about 4.5 minutes a
+corner), the block benches, the controller's flow, the faults and the
+extraction of the drawn cells for each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 16 16 22
+
+   * - Bench
+     - Runs
+     - Analysis, minutes
+     - Longest run, s
+     - Time points, accepted / rejected
+   * - ``ripple``
+     - 9
+     - 55.3
+     - 453 (ss_cold, 1.65 V)
+     - 168,643 / 43,638
+   * - ``track``
+     - 7
+     - 29.4
+     - 280
+     - 78,493 / 27,116
+   * - ``wake``
+     - 14
+     - 22.3
+     - 122
+     - 80,935 / 18,101
+   * - ``sleep`` (trtol 1)
+     - 3
+     - 17.2
+     - 356
+     - 55,401 / 24,534
+   * - ``quiescent``
+     - 9
+     - 14.1
+     - 103
+     - 37,327 / 15,581
+   * - ``wake_charged``
+     - 6
+     - 11.0
+     - 138
+     - 33,303 / 7,122
+   * - ``track_twotone``
+     - 3
+     - 8.9
+     - 202
+     - 31,070 / 10,580
+   * - ``model`` (transistor run)
+     - 3
+     - 7.1
+     - 173
+     - 19,927 / 6,143
+
+Between commutations the step now sits at the 1 ns maximum, which the
+50 MHz clock sine needs, so a record costs about a thousand points a
+microsecond before any switching. The ripple records, which must hold
+three whole loop periods at every corner, are the largest share, and
+their length is set by the slowest loop at ff_hot and ss_cold.
