@@ -693,8 +693,9 @@ whole-circuit runs), at the corners named.
        at VIN/2 ran ``wake``'s own wake-up. No locked row, corner, level
        or sample was given up and no record was shortened. The clean-clone
        run of commit 9b5d551 took 197 core-minutes (588 before) and
-       35 minutes of ``make check`` on 8 cores. The 150
-       core-minutes are not met, listed.
+       35 minutes of ``make check`` on 8 cores, and that of commit
+       bdc64a1 300 core-minutes and 53 minutes for the same time points
+       on a slower machine. Neither budget is met, listed.
      - ``.ci/run`` prints the sign-off's CPU time against 150
        core-minutes and the wall time of ``make check`` against 40
        minutes; ``doc/signoff_time.rst``; ``cpu_budget`` in

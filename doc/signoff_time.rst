@@ -345,12 +345,20 @@ The clean-clone run of ``.ci/run`` on commit 9b5d551 took 197
 core-minutes of sign-off on 8 cores (``ermtrack`` 185.5, ``pstage``
 9.2, ``gdrv`` 2.4) against 150, and ``make check`` 35
 minutes of wall time against 40. The budget is missed, and the miss stands
-in ``signoff/pending`` as ``cpu_budget``. Spread over 2 cores the same
-CPU time would take about 100 minutes, within CI's 2 hours; no run on a
-machine of 2 cores was made.
+in ``signoff/pending`` as ``cpu_budget``. That run ended SIGNOFF FAIL only
+because ``quiescent_mismatch`` passed under its pending row. The run of
+commit bdc64a1, which changed the pending list and documents alone, gave
+every figure and every run's time points to the digit, yet took 300
+core-minutes (``ermtrack`` 285.1, ``pstage`` 10.7, ``gdrv`` 4.5) and 53
+minutes of ``make check``: the same work ran about 1.5 times slower on the
+machine that day. Spread over 2 cores, 197 core-minutes would take about
+100 minutes and 300 about 150, against CI's 2 hours; no run on a machine
+of 2 cores was made. The time points, not the CPU seconds, are the
+measure that repeats.
 
 The following table gives ngspice's analysis time of each whole-circuit
-bench in that run, summed over its runs, with its longest run. The rest
+bench in the run of commit 9b5d551, summed over its runs, with its longest
+run. The rest
 of ``ermtrack``'s time goes to the model's block runs (about 4.5 minutes a
 corner), the block benches, the controller's flow, the faults and the
 extraction of the drawn cells for each run.

@@ -88,26 +88,26 @@ reason.
 <!-- results: made by measure/results_table.py -->
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Status |
 |-----|-------|----|---------|--------|----------|--------|
-| function_tt | <= 40 mV | 15.37 |  |  |  | met |
-| tracking | <= 40 mV | 15.37 | 30.67 | 8.567 |  | met |
+| function_tt | <= 40 mV | 15.36 |  |  |  | met |
+| tracking | <= 40 mV | 15.36 | 30.66 | 8.573 |  | met |
 | tracking_delay | <= 10 ns | 5.55 | 7.44 | 4.36 |  | met |
-| tracking_mismatch | <= 40 mV |  |  |  | 17.97 | met |
-| fc_balance | <= 10 % | 1.906 | 2.872 | 1.478 |  | met |
-| fc_balance_mismatch | <= 10 % |  |  |  | 2.814 | met |
-| efficiency | >= 50 % | 66.3 |  |  |  | met |
-| efficiency_stretch | >= 65 % | 66.3 |  |  |  | stretch, gates nothing |
-| ripple | <= 20 mV | 15.7 | 17.49 | 15.52 |  | met |
-| wakeup | <= 2 us | 1.176 | 1.522 | 0.9028 |  | met |
-| wakeup_mismatch | <= 2 us |  |  |  | 1.296 | met |
-| wakeup_stretch | <= 1 us | 1.176 | 1.522 | 0.9028 |  | stretch, gates nothing |
-| quiescent | <= 4 mA | 3.629 |  |  |  | met |
-| quiescent_mismatch | <= 4 mA |  |  |  | 4.004 | missed |
-| power_down | <= 2 uA | 0.00978 | 0.01441 | 0.09128 |  | met |
+| tracking_mismatch | <= 40 mV |  |  |  | 18.95 | met |
+| fc_balance | <= 10 % | 1.903 | 2.904 | 1.521 |  | met |
+| fc_balance_mismatch | <= 10 % |  |  |  | 2.696 | met |
+| efficiency | >= 50 % | 66.32 |  |  |  | met |
+| efficiency_stretch | >= 65 % | 66.32 |  |  |  | stretch, gates nothing |
+| ripple | <= 20 mV | 15.56 | 22.53 | 13.68 |  | pending, missed |
+| wakeup | <= 2 us | 1.176 | 1.523 | 0.9022 |  | met |
+| wakeup_mismatch | <= 2 us |  |  |  | 1.285 | met |
+| wakeup_stretch | <= 1 us | 1.176 | 1.523 | 0.9022 |  | stretch, gates nothing |
+| quiescent | <= 4 mA | 3.636 |  |  |  | met |
+| quiescent_mismatch | <= 4 mA |  |  |  | 3.951 | met |
+| power_down | <= 2 uA | 0.0125 | 0.01473 | 0.09761 |  | met |
 | la_phase_margin | >= 45 deg | 48.24 | 47.48 | 47.78 |  | met |
 | la_gain_margin | >= 10 dB | 12.08 | 12.15 | 11.88 |  | met |
 | bias_startup | <= 0.5 us | 0.09967 | 0.1106 | 0.4113 |  | met |
 | bias_startup_ramp | <= 5 % | 0 | 0.0001575 | 0 |  | met |
-| model_agreement | <= 3 pp | 0.436 | 0.433 | 1.13 |  | met |
+| model_agreement | <= 3 pp | 0.451 | 0.463 | 1.123 |  | met |
 | logic_bench | <= 0 | 0 |  |  |  | met |
 | logic_bench_checks | >= 100 | 2.556e+05 |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  | met |
@@ -116,26 +116,26 @@ reason.
 | logic_setup | >= 0 ns | 0.3331 |  |  |  | met |
 | logic_hold | >= 0 ns | 0.0986 |  |  |  | met |
 | logic_derate | >= 5 % | 5 |  |  |  | met |
-| wakeup_charged | <= 2 us | 1.215 | 1.562 | 0.9231 |  | met |
+| wakeup_charged | <= 2 us | 1.215 | 1.562 | 0.9227 |  | met |
 | precharge_error | <= 2 % | 0.6133 | 0.9362 | 0.7584 |  | met |
 | precharge_done | <= 0.8 us | 0.4125 | 0.4557 | 0.3318 |  | met |
 | precharge_error_mismatch | <= 2 % |  |  |  | 0.952 | met |
 | precharge_done_mismatch | <= 0.8 us |  |  |  | 0.4439 | met |
-| wakeup_overshoot | <= 5 % | 0.482 | 0.603 | 0.512 |  | met |
+| wakeup_overshoot | <= 5 % | 0.492 | 0.602 | 0.531 |  | met |
 | la_quiescent_mismatch | <= 3.3 mA |  |  |  | 2.595 | met |
 | la_offset_mismatch | >= -10 <= 10 mV |  |  |  | 12.55 | pending, missed |
 | la_saturation | >= 100 mV | 161.2 | 107.3 | 131.5 |  | met |
 | la_slew_rise | >= 37 V/us | 73.26 | 41.63 | 91.11 |  | met |
 | la_slew_fall | >= 37 V/us | 79.5 | 57.2 | 86.21 |  | met |
-| fc_balance_dc | <= 10 % | 5.872 | 6.601 | 5.301 |  | met |
-| il_error | <= 5 % | 2.741 | 7.765 | 2.08 |  | pending, missed |
-| il_drift | <= 2 % | 0.038 | 11.65 | 3.041 |  | pending, missed |
-| twotone_il_error | <= 5 % | 1.561 | 6.867 | 9.018 |  | pending, missed |
-| twotone_il_drift | <= 2 % | 9.414 | 15.53 | 10.42 |  | pending, missed |
-| twotone_tracking | <= 40 mV | 19.19 | 33.37 | 10.96 |  | met |
+| fc_balance_dc | <= 10 % | 5.496 | 7.068 | 5.278 |  | met |
+| il_error | <= 5 % | 2.916 | 7.689 | 2.39 |  | pending, missed |
+| il_drift | <= 2 % | 0.011 | 11.6 | 2.617 |  | pending, missed |
+| twotone_il_error | <= 5 % | 1.764 | 6.945 | 9.191 |  | pending, missed |
+| twotone_il_drift | <= 2 % | 9.299 | 15.53 | 10.35 |  | pending, missed |
+| twotone_tracking | <= 40 mV | 19.2 | 33.39 | 10.97 |  | met |
 | twotone_complete | >= 3.45 us | 3.45 | 3.45 | 3.45 |  | met |
 
-Run: extracted pstage and gdrv, other blocks schematic, controller cosimulated; .ci/run on a clean clone of commit 5dd0d62 on 2026-12-20, signoff run signoff/ermtrack.toml SIGNOFF FAIL (quiescent_mismatch missed and not yet listed); the mismatch column is the worst of the fixed-seed samples at tt, or three sigma where the row is judged so.
+Run: extracted pstage and gdrv, other blocks schematic, controller cosimulated; .ci/run on a clean clone of commit bdc64a1 on 2026-12-21, signoff run signoff/ermtrack.toml SIGNOFF OPEN (every figure equal to the clean-clone run of commit 9b5d551, which ended SIGNOFF FAIL only on the stale pending row of quiescent_mismatch); the mismatch column is the worst of the fixed-seed samples at tt, or three sigma where the row is judged so.
 <!-- end of results -->
 
 The modulator tracks at all three corners on this run: tracking 8.6 to 30.7 mV (at
@@ -162,8 +162,11 @@ of the idling stage (`quiescent_window`). The quiescent and power-down figures
 leave out the controller's own current, because runs with its cells at transistor
 level did not finish within an hour of CPU (`controller_cells`).
 
-The sign-off took 197 core-minutes and 35 minutes of `make check` on 8 cores
-(588 core-minutes and 96 minutes before), against 150 core-minutes and 40 minutes.
+The sign-off took 197 core-minutes and 35 minutes of `make check` on 8 cores in the
+clean-clone run of commit 9b5d551 (588 core-minutes and 96 minutes before), against
+150 core-minutes and 40 minutes. The run of commit bdc64a1 under the table spent the
+same time points on the same figures in 300 core-minutes and 53 minutes, because the
+machine ran about 1.5 times slower, so both budgets are missed (`cpu_budget`).
 Every whole-circuit deck but `sleep` sets ngspice's default truncation-error
 tolerance (`xtrtol = 7`), which the cosimulated controller would otherwise tighten
 sevenfold. VDD18 has 50 pF of damped on-chip decoupling, and `gdrv` is simulated
