@@ -50,6 +50,10 @@ RST_N   input      1.8 V logic    controller reset, active low
 READY   output     1.8 V logic    precharge done, output tracking
 ======  =========  =============  ==========================================
 
+VIN and VDD18 each carry damped on-chip decoupling to VSS: 200 pF with
+1.6 ohm inside the power stage, and 50 pF with 4.6 ohm beside the level
+shifters, so that neither rings with its package pins.
+
 The off-chip parts assumed in every figure of this datasheet are given in
 the next table. The corners scale L and CF as shown.
 
