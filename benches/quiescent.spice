@@ -1,6 +1,6 @@
 * ermtrack quiescent: supply current at 1.0 V, unloaded, switcher idle
 * ======================================================================
-* quiescent.spice    quiescent current
+* quiescent.spice    quiescent current from a wake at enable
 * ======================================================================
 .include $ROOT/spice/etm_top.spice
 .include $ROOT/benches/board.spice
@@ -17,7 +17,7 @@ rclk  clk_s clk_b 50
 * only on a falling edge of RST_N
 vrst  rst_s 0 pwl(0 {vdd_ctl} 2n {vdd_ctl} 3n 0 20n 0 21n {vdd_ctl})
 rrst  rst_s rst_b 50
-ven   en_s  0 pwl(0 0 100n 0 101n {vdd_ctl})
+ven   en_s  0 pwl(0 0 200n 0 201n {vdd_ctl})
 ren   en_s  en_b 50
 
 * ----------------------------------------------------------------------
@@ -28,7 +28,8 @@ renv  env venv_b 50
 xb    vbat v18 venv_b vout_b en_b clk_b rst_b ready_b etm_board
 cload vout_b 0 100p
 
-.ic v(xb.cfp_b)={vdd/2} v(xb.cfn_b)=0
+* No .ic on CF: the precharge runs from the sleep operating point, as at
+* every wake, and it picks the phase of the idle cycle's VIN/2 dwell.
 
 * ngspice tightens trtol to 1 when XSPICE devices are in the circuit.
 * Its default of 7 halves the CPU time (doc/signoff_time.rst, section 2).
@@ -36,14 +37,12 @@ cload vout_b 0 100p
 
 .control
 set num_threads=1
-save v(vout_b) i(vbat) i(v18) v(ready_b)
-tran 0.5n 3u 0 2n
-meas tran ibat avg i(vbat) from=2.5u to=3u
-meas tran i18  avg i(v18)  from=2.5u to=3u
-meas tran ready find v(ready_b) at=3u
-let iq_ma = -(ibat + i18) * 1e3
-echo "iq_ma = $&iq_ma"
-echo "ready_v = $&ready"
+set wr_singlescale
+set wr_vecnames
+save v(xb.lx_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(v18) i(vbat) i(v18) v(ready_b)
+tran 0.5n 8u 0 1n
+let cf_farad = @c.xb.cfly[capacitance] + 0*time
+wrdata quiescent.dat v(xb.lx_b) v(xb.cfp_b) v(xb.cf_bottom) v(vbat) v(v18) i(vbat) i(v18) v(ready_b) cf_farad
 rusage all
 .endc
 .end

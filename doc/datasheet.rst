@@ -138,6 +138,15 @@ with the controller as the kit's cells at transistor level did not
 finish within an hour of CPU (page "ermtrack sleep and quiescent,
 controller cells"), and this is listed as unmet.
 
+Quiescent current misses its 4 mA limit, with 4.19 mA at tt and up to
+4.51 mA over the mismatch samples. It is read over whole periods of the
+idle cycle after a wake with the precharge run, and the change of the
+energy stored in CF over those periods is taken out. With no load the
+stage keeps cycling between 0 and a VIN/2 dwell about every 1.1 us, and
+the amplifier sources the positive part of the inductor's triangle from
+VIN. In that cycle CF also leaves VIN/2 by 0.5 to 0.8 % a microsecond
+without a balance swap, which is listed as unmet.
+
 .. include:: characteristics.rst
 
 5. Typical curves

@@ -611,6 +611,21 @@ periods wherever the loop moves, and visits count only inside their own
 dwell. Over one loop period the same operating point reads 21.5 to
 22.5 mV against 20 mV, so the ``ripple`` row is listed as missed.
 
+8.7 Quiescent current read over part of a period
+------------------------------------------------
+The ``quiescent`` deck averaged the supplies from 2.5 to 3.0 us, less than
+half of one period of the unloaded stage's idle cycle (1.03 to 1.19 us),
+and started CF at VIN/2 by ``.ic``. That start skipped the precharge and
+picked the VIN/2 dwell that returns CF's charge to VIN, and the row read
+3.64 mA at tt and at most 3.95 mA over the mismatch samples. The deck now
+wakes from the sleep operating point with the precharge run, and
+``measure/quiescent.py`` averages over whole periods of the idle cycle
+from 2 us, once they agree within 2 %, with the change of CF's stored
+energy taken out. At tt the supplies give 4.56 mA over four periods, CF
+takes 0.36 mA of it, and the row reads 4.19 mA. Over the mismatch samples
+it reads 3.84 to 4.51 mA, with CF taking between -0.39 and +0.45 mA
+depending on the dwell's phase. Both rows are listed as missed.
+
 9. Sign-off run time
 ====================
 

@@ -725,6 +725,13 @@ whole-circuit runs), at the corners named.
        passes and spans the window, a held record counts its swaps, and
        a record without VIN or garbled fails; ``ripple`` at every level
        and corner.
+   * - SR-21
+     - ``quiescent`` averaged 0.5 us of a 1.08 us idle cycle, from CF
+       preset to VIN/2.
+     - high
+     - Whole periods after a precharged wake, CF's energy taken out:
+       4.19 mA at tt. Missed, listed.
+     - ``tests/test_measure.py``; ``quiescent``
 
 Two further faults concern the sign-off rather than a block. The
 benches were started in the order of the configuration, and

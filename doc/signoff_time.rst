@@ -418,3 +418,9 @@ Between commutations the step now sits at the 1 ns maximum, which the
 microsecond before any switching. The ripple records, which must hold
 three whole loop periods at every corner, are the largest share, and
 their length is set by the slowest loop at ff_hot and ss_cold.
+
+The ``quiescent`` record is 8 us long and starts with a wake and its
+precharge, so that four or five whole periods of the idle cycle fall in
+its window from 2 us. Run alone at tt with ``signoff sim`` it took 85 s of
+analysis time, and 85 to 154 s a run with its eight mismatch samples
+sharing the eight cores.

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import ripple, track, wake
+from measure import quiescent, ripple, track, wake
 from measure.waveform import WaveformError, read_wrdata, signal
 
 CASES = Path(__file__).parent / "cases"
@@ -203,6 +203,110 @@ def test_ripple_without_switching_fails(capsys):
     status, figures, _ = run_ripple(capsys, CASES / "ripple_held.dat", 0.2e-6, 4e-6)
     assert status == 1
     assert figures == {"loop_periods": 0, "swap_periods": 0, "periods": 0}
+
+
+# ----------------------------------------------------------------------
+# Quiescent current
+# ----------------------------------------------------------------------
+def idle_record(path, cf_slope=0.01, extra_until=0.0, held=False, ready=1.8, drop=None):
+    """Idle cycle of 1 us from 0.5 us, 400 ns of it at VIN/2.
+
+    VIN draws 3 mA, and 2 mA more at VIN/2, and VDD18 0.2 mA, so the
+    supplies give 4.0 mA over a whole period (3.2 mA where the stage is
+    held at 0). CF moves cf_slope V/us from VIN/2, which is 0.28 mA at
+    VIN for 0.01 V/us, and VIN draws 0.5 mA more before extra_until (us).
+    """
+    ns = np.arange(0, 8001)
+    time = ns * 1e-9
+    lx = np.where((ns >= 500) & ((ns - 500) % 1000 < 400), 1.65, 0.0)
+    if held:
+        lx = np.zeros_like(time)
+    ibat = -(3e-3 + 2e-3 * (lx > 0) + 0.5e-3 * (ns < extra_until * 1e3))
+    vcf = 1.65 + cf_slope * ns * 1e-3
+    columns = {"time": time, "v(xb.lx_b)": lx, "v(xb.cfp_b)": vcf, "v(xb.cf_bottom)": np.zeros_like(time),
+               "v(vbat)": np.full_like(time, 3.3), "v(v18)": np.full_like(time, 1.8), "i(vbat)": ibat,
+               "i(v18)": np.full_like(time, -0.2e-3), "v(ready_b)": np.full_like(time, ready),
+               "cf_farad": np.full_like(time, 56e-9)}
+    if drop:
+        del columns[drop]
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.12g", header=" ".join(columns), comments="")
+    return path
+
+
+def run_quiescent(capsys, data, start, stop):
+    status = quiescent.main(["--data", str(data), "--start", str(start), "--stop", str(stop)])
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, {key: float(value) for key, value in figures.items()}, captured.err
+
+
+def test_quiescent_known(capsys, tmp_path):
+    status, figures, _ = run_quiescent(capsys, idle_record(tmp_path / "q.dat"), 0.2e-6, 8e-6)
+    assert status == 0
+    assert figures["periods"] == 7
+    assert figures["period_us"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["window_start_us"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["window_stop_us"] == pytest.approx(7.5, abs=1e-6)
+    assert figures["isupply_ma"] == pytest.approx(4.0, rel=1e-4)
+    # CF at 1.65 V + 0.01 V/us * t: C v dv/dt / VIN, v at the window's middle
+    assert figures["icf_ma"] == pytest.approx(56e-9 * 1.69 * 1e4 / 3.3 * 1e3, rel=1e-3)
+    assert figures["iq_ma"] == pytest.approx(4.0 - 0.2868, rel=1e-3)
+
+
+def test_quiescent_gives_back_a_discharging_cf(capsys, tmp_path):
+    status, figures, _ = run_quiescent(capsys, idle_record(tmp_path / "q.dat", cf_slope=-0.01), 0.2e-6, 8e-6)
+    assert status == 0
+    assert figures["icf_ma"] < 0
+    assert figures["iq_ma"] == pytest.approx(4.0 + 56e-9 * 1.61 * 1e4 / 3.3 * 1e3, rel=1e-3)
+
+
+def test_quiescent_half_period_fails(capsys, tmp_path):
+    # 0.6 to 1.1 us holds the end of one VIN/2 dwell and part of the 0 that follows
+    status, figures, error = run_quiescent(capsys, idle_record(tmp_path / "q.dat"), 0.6e-6, 1.1e-6)
+    assert status == 1
+    assert "iq_ma" not in figures
+    assert "shorter than one period" in error
+
+
+def test_quiescent_two_periods_fail(capsys, tmp_path):
+    status, figures, _ = run_quiescent(capsys, idle_record(tmp_path / "q.dat"), 0.2e-6, 2.6e-6)
+    assert status == 1
+    assert figures == {"periods": 2}
+
+
+def test_quiescent_waits_for_the_periods_to_agree(capsys, tmp_path):
+    path = idle_record(tmp_path / "q.dat", extra_until=2.0)
+    status, figures, error = run_quiescent(capsys, path, 0.2e-6, 8e-6)
+    assert status == 1
+    assert "not settled" in error
+    status, figures, _ = run_quiescent(capsys, path, 2.2e-6, 8e-6)
+    assert status == 0
+    assert figures["periods"] == 5
+    assert figures["isupply_ma"] == pytest.approx(4.0, rel=1e-4)
+
+
+def test_quiescent_held_stage_is_averaged_over_the_window(capsys, tmp_path):
+    status, figures, _ = run_quiescent(capsys, idle_record(tmp_path / "q.dat", cf_slope=0, held=True), 1e-6, 7e-6)
+    assert status == 0
+    assert figures["periods"] == 0
+    assert figures["iq_ma"] == pytest.approx(3.2, rel=1e-6)
+
+
+def test_quiescent_needs_the_modulator_awake(capsys, tmp_path):
+    status, figures, error = run_quiescent(capsys, idle_record(tmp_path / "q.dat", ready=0.0), 0.2e-6, 8e-6)
+    assert status == 1
+    assert "READY" in error
+
+
+@pytest.mark.parametrize("drop", ["i(v18)", "cf_farad", "v(xb.lx_b)"])
+def test_quiescent_needs_every_signal(capsys, tmp_path, drop):
+    status, figures, _ = run_quiescent(capsys, idle_record(tmp_path / "q.dat", drop=drop), 0.2e-6, 8e-6)
+    assert status == 1
+    assert "iq_ma" not in figures
+
+
+def test_quiescent_rejects_a_garbled_record():
+    assert quiescent.main(["--data", str(CASES / "garbled.dat"), "--start", "0", "--stop", "1e-9"]) == 1
 
 
 def square(time, period, duty, low, high):
@@ -481,6 +585,7 @@ def test_window_must_be_covered():
 
 @pytest.mark.parametrize("module, extra", [(track, ["--start", "1e-6", "--stop", "2e-6", "--balance-from", "0"]),
                                            (ripple, ["--start", "1e-6", "--stop", "2e-6"]),
+                                           (quiescent, ["--start", "1e-6", "--stop", "2e-6"]),
                                            (wake, [])])
 def test_commands_fail_on_a_missing_file(tmp_path, module, extra):
     assert module.main(["--data", str(tmp_path / "absent.dat")] + extra) == 1

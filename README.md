@@ -153,14 +153,21 @@ precharge ends within 0.95 % of VIN/2 on every mismatch sample, whichever balanc
 comparator trips first. The averaged model's efficiency lies within 0.45 to 1.12
 percentage points of the transistors' at each corner, and the controller passes
 its bench, its reset test and the stock OpenROAD flow. The rows still missed are
-`ripple` at ss_cold and 1.65 V, the amplifier's offset judged as three sigma
-(12.5 mV against 10 mV) and the switcher's share of the load's mean current (rows
-`il_error` and `il_drift` of the project's own), which overshoots by 7.7 % at
-ss_cold. Quiescent current reads 3.64 mA nominal and at most 3.95 mA over the
-mismatch samples, which passes, but it is read over less than one switching period
-of the idling stage (`quiescent_window`). The quiescent and power-down figures
-leave out the controller's own current, because runs with its cells at transistor
-level did not finish within an hour of CPU (`controller_cells`).
+`ripple` at ss_cold and 1.65 V, quiescent current at tt and over mismatch, the
+amplifier's offset judged as three sigma (12.5 mV against 10 mV) and the
+switcher's share of the load's mean current (rows `il_error` and `il_drift` of the
+project's own), which overshoots by 7.7 % at ss_cold.
+
+Quiescent current fails its 4 mA limit: it reads 4.19 mA at tt and up to 4.51 mA
+over the mismatch samples. It is read over whole periods of the idle cycle after a
+wake with the precharge run, and the change of the energy stored in CF over those
+periods is taken out (0.36 mA at tt). With no load the stage does not hold still.
+It cycles between 0 and a VIN/2 dwell about every 1.1 us, and the amplifier
+sources the positive part of the inductor's triangle from VIN. In that cycle CF
+also leaves VIN/2 by 0.5 to 0.8 % a microsecond without a balance swap
+(`idle_cf_drift`). The quiescent and power-down figures leave out the controller's
+own current, because runs with its cells at transistor level did not finish within
+an hour of CPU (`controller_cells`).
 
 The sign-off took 197 core-minutes and 35 minutes of `make check` on 8 cores in the
 clean-clone run of commit 9b5d551 (588 core-minutes and 96 minutes before), against
