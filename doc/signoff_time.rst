@@ -421,6 +421,15 @@ their length is set by the slowest loop at ff_hot and ss_cold.
 
 The ``quiescent`` record is 8 us long and starts with a wake and its
 precharge, so that four or five whole periods of the idle cycle fall in
-its window from 2 us. Run alone at tt with ``signoff sim`` it took 85 s of
-analysis time, and 85 to 154 s a run with its eight mismatch samples
-sharing the eight cores.
+its window from 2 us. In the clean-clone run of commit c9c9f05 its nine
+runs took 108,371 accepted and 17,605 rejected time points (37,327 and
+15,581 with the 3 us record) and 16.6 minutes of analysis time, at most
+135 s a run. Every other whole-circuit bench spent the same time points
+as in the run of commit 9b5d551, in about half the analysis time (ripple
+24.9 minutes, track 15.0, sleep 10.4, wake 10.4, wake_charged 6.4 and
+track_twotone 6.4). That run's sign-off took 113 core-minutes
+(``ermtrack`` 108.4, ``pstage`` 3.9, ``gdrv`` 1.1) and ``make check``
+20 minutes on 8 cores. Its other work would have taken some 104
+core-minutes, against 197 and 300 for the same time points in the runs
+of commits 9b5d551 and bdc64a1, so the machine's speed varies about
+2.9-fold between days.

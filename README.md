@@ -100,8 +100,8 @@ reason.
 | wakeup | <= 2 us | 1.176 | 1.523 | 0.9022 |  | met |
 | wakeup_mismatch | <= 2 us |  |  |  | 1.285 | met |
 | wakeup_stretch | <= 1 us | 1.176 | 1.523 | 0.9022 |  | stretch, gates nothing |
-| quiescent | <= 4 mA | 3.636 |  |  |  | met |
-| quiescent_mismatch | <= 4 mA |  |  |  | 3.951 | met |
+| quiescent | <= 4 mA | 4.194 |  |  |  | pending, missed |
+| quiescent_mismatch | <= 4 mA |  |  |  | 4.505 | pending, missed |
 | power_down | <= 2 uA | 0.0125 | 0.01473 | 0.09761 |  | met |
 | la_phase_margin | >= 45 deg | 48.24 | 47.48 | 47.78 |  | met |
 | la_gain_margin | >= 10 dB | 12.08 | 12.15 | 11.88 |  | met |
@@ -135,7 +135,7 @@ reason.
 | twotone_tracking | <= 40 mV | 19.2 | 33.39 | 10.97 |  | met |
 | twotone_complete | >= 3.45 us | 3.45 | 3.45 | 3.45 |  | met |
 
-Run: extracted pstage and gdrv, other blocks schematic, controller cosimulated; .ci/run on a clean clone of commit bdc64a1 on 2026-12-21, signoff run signoff/ermtrack.toml SIGNOFF OPEN (every figure equal to the clean-clone run of commit 9b5d551, which ended SIGNOFF FAIL only on the stale pending row of quiescent_mismatch); the mismatch column is the worst of the fixed-seed samples at tt, or three sigma where the row is judged so.
+Run: extracted pstage and gdrv, other blocks schematic, controller cosimulated; .ci/run on a clean clone of commit c9c9f05 on 2026-12-21, signoff run signoff/ermtrack.toml SIGNOFF OPEN (every figure of the table but those of the two quiescent rows as in the clean-clone run of commit bdc64a1); the mismatch column is the worst of the fixed-seed samples at tt, or three sigma where the row is judged so.
 <!-- end of results -->
 
 The modulator tracks at all three corners on this run: tracking 8.6 to 30.7 mV (at
@@ -169,11 +169,12 @@ also leaves VIN/2 by 0.5 to 0.8 % a microsecond without a balance swap
 own current, because runs with its cells at transistor level did not finish within
 an hour of CPU (`controller_cells`).
 
-The sign-off took 197 core-minutes and 35 minutes of `make check` on 8 cores in the
-clean-clone run of commit 9b5d551 (588 core-minutes and 96 minutes before), against
-150 core-minutes and 40 minutes. The run of commit bdc64a1 under the table spent the
-same time points on the same figures in 300 core-minutes and 53 minutes, because the
-machine ran about 1.5 times slower, so both budgets are missed (`cpu_budget`).
+The run under the table took 113 core-minutes of sign-off and 20 minutes of
+`make check` on 8 cores, against 150 core-minutes and 40 minutes. The same time
+points, but for the longer `quiescent` record, took 197 core-minutes and 35 minutes
+in the clean-clone run of commit 9b5d551 and 300 core-minutes and 53 minutes in that
+of commit bdc64a1, because the machine's speed varies from day to day by about 2.9
+times. The budget is therefore not counted as met (`cpu_budget`).
 Every whole-circuit deck but `sleep` sets ngspice's default truncation-error
 tolerance (`xtrtol = 7`), which the cosimulated controller would otherwise tighten
 sevenfold. VDD18 has 50 pF of damped on-chip decoupling, and `gdrv` is simulated
