@@ -361,6 +361,18 @@ would take CI past its 2 hours, so the sign-off still cosimulates the
 controller there and ``make controller_cells`` keeps the record. Not
 fixed.
 
+4.6 READY undriven in the controller's cells
+--------------------------------------------
+READY equals LAEN in every state, so Yosys writes ``assign ready = laen;``.
+``syn/cells_to_spice.py`` joined the two ports' nets under the name
+``laen`` and left the subcircuit's ``ready`` port with no device on it,
+so READY floated on its load and never rose in IDLE or TRACK. The
+netlister's test joined a port to an internal net only, and the runs with
+the cells read only supply currents. An output port that Yosys assigns
+from another port now gets a ``sky130_fd_sc_hd__buf_1`` of its own, and
+``tests/test_cells_to_spice.py`` asks for a driver on each output port.
+The flow's routed netlist drives READY from a port buffer of its own.
+
 5. Averaged model
 =================
 

@@ -732,6 +732,13 @@ whole-circuit runs), at the corners named.
      - Whole periods after a precharged wake, CF's energy taken out:
        4.19 mA at tt. Missed, listed.
      - ``tests/test_measure.py``; ``quiescent``
+   * - SR-22
+     - The controller's cell netlist left READY undriven, as Yosys
+       assigns it from LAEN.
+     - medium
+     - The netlister gives each output port assigned from another port a
+       ``buf_1`` of its own.
+     - ``tests/test_cells_to_spice.py``
 
 Two further faults concern the sign-off rather than a block. The
 benches were started in the order of the configuration, and
