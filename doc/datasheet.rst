@@ -33,22 +33,29 @@ parallel with 100 pF.
 
 The top cell ``etm_top`` has the pins listed in the following table.
 
-======  =========  =============  ==========================================
-Pin     Direction  Level          Function
-======  =========  =============  ==========================================
-VIN     supply     3.0 to 3.6 V   power stage, amplifier and analog blocks
-VDD18   supply     1.8 V          controller and level-shifter inputs
-VSS     ground     0 V            one ground for every block
-VENV    input      0.6 to 2.4 V   envelope, driven through 50 ohm
-VOUT    output     0.6 to 2.4 V   PA supply, amplifier output, inductor return
-LX      output     0 to VIN       switch node to the inductor
-CFP     inout      VIN/2 to VIN   flying capacitor, top plate
-CFN     inout      0 to VIN/2     flying capacitor, bottom plate
-EN      input      1.8 V logic    wake (high) and sleep (low)
-CLK     input      1.8 V, 50 MHz  controller clock
-RST_N   input      1.8 V logic    controller reset, active low
-READY   output     1.8 V logic    precharge done, output tracking
-======  =========  =============  ==========================================
+======  =========  ==============  ==========================================
+Pin     Direction  Level           Function
+======  =========  ==============  ==========================================
+VIN     supply     3.0 to 3.6 V    power stage, amplifier and analog blocks
+VDD18   supply     1.8 V           controller and level-shifter inputs
+VSS     ground     0 V             one ground for every block
+VENV    input      0.6 to 2.4 V    envelope, driven through 50 ohm
+VOUT    output     0.6 to 2.4 V    PA supply, amplifier output, inductor return
+LX      output     0 to VIN        switch node to the inductor
+CFP     inout      VIN/2 to VIN    flying capacitor, top plate
+CFN     inout      0 to VIN/2      flying capacitor, bottom plate
+EN      input      1.8 V logic     wake (high) and sleep (low); low until VIN
+                                   is within 3.0 to 3.6 V and VDD18 is up
+CLK     input      1.8 V square    controller clock; stopped or square while
+                   wave, 50 MHz    EN is low
+RST_N   input      1.8 V logic     controller reset, active low
+READY   output     1.8 V logic     precharge done, output tracking
+======  =========  ==============  ==========================================
+
+EN must stay low until VIN is within 3.0 to 3.6 V and VDD18 is up (section
+3.2). CLK is a square wave; a sine or slow-edged clock left running while
+EN is low fails the power-down limit at ff_hot, so CLK should be stopped
+while EN is low or driven as a square wave (section 4).
 
 VIN and VDD18 each carry damped on-chip decoupling to VSS: 200 pF with
 1.6 ohm inside the power stage, and 50 pF with 4.6 ohm beside the level
@@ -126,6 +133,13 @@ stops. SHUTDOWN entered from VIN opens pair A one clock period ahead of
 pair B. The controller's bench, reset test and flow are described in the
 controller's own page (ermtrack controller).
 
+EN must stay low until VIN is within 3.0 to 3.6 V and VDD18 is up. RDY
+and DONE come from output stages on VDD18 with their inputs in the VIN
+domain, so with EN high while VIN rises they can read high before VIN is
+up. The controller then leaves WAKE without the precharge, and the flying
+capacitor starts far from VIN/2 while READY is high and the stage
+switches.
+
 4. Electrical characteristics
 =============================
 
@@ -137,6 +151,17 @@ figures therefore leave out the controller's own supply current. Runs
 with the controller as the kit's cells at transistor level did not
 finish within an hour of CPU (page "ermtrack sleep and quiescent,
 controller cells"), and this is listed as unmet.
+
+The power-down figure holds with CLK stopped or driven as a square wave
+while EN is low. CLK reaches only the controller's clock gate
+(``sky130_fd_sc_hd__dlclkp_1``) while asleep, and that cell, run alone at
+transistor level with its gate closed (a run of the kit's cell netlist
+outside the sign-off, averaged over 20 clock periods), draws 3.4 uA from
+VDD18 at ff_hot when CLK is the 50 MHz sine of the project's own benches,
+through 50 ohm, against the 2 uA limit, 0.49 uA with a square wave of
+200 ps edges, and 0.0002 uA with CLK stopped. A sine or slow-edged clock
+left running while EN is low therefore fails the power-down limit at
+ff_hot.
 
 Quiescent current misses its 4 mA limit, with 4.19 mA at tt and up to
 4.51 mA over the mismatch samples. It is read over whole periods of the

@@ -739,6 +739,13 @@ whole-circuit runs), at the corners named.
      - The netlister gives each output port assigned from another port a
        ``buf_1`` of its own.
      - ``tests/test_cells_to_spice.py``
+   * - SR-23
+     - No document gave the power-up order or the clock while asleep: EN
+       high while VIN rises skips the precharge, and a sine CLK with EN
+       low draws 3.4 uA at ff_hot.
+     - medium
+     - The pin tables and datasheet state both.
+     - none; documents only
 
 Two further faults concern the sign-off rather than a block. The
 benches were started in the order of the configuration, and

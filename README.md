@@ -221,10 +221,20 @@ short the package model of the ground pin.
 | LX     | output    | 0 to VIN       | switch node to the 47 uH inductor          |
 | CFP    | inout     | VIN/2 to VIN   | flying-capacitor top plate                 |
 | CFN    | inout     | 0 to VIN/2     | flying-capacitor bottom plate              |
-| EN     | input     | 1.8 V logic    | wake (high) and sleep (low)                |
-| CLK    | input     | 1.8 V, 50 MHz  | controller clock                           |
+| EN     | input     | 1.8 V logic    | wake (high) and sleep (low); low until VIN is within 3.0 to 3.6 V and VDD18 is up |
+| CLK    | input     | 1.8 V square wave, 50 MHz | controller clock; stopped or square while EN is low |
 | RST_N  | input     | 1.8 V logic    | controller reset, active low               |
 | READY  | output    | 1.8 V logic    | precharge done, output tracking            |
+
+EN must stay low until VIN is within 3.0 to 3.6 V and VDD18 is up. With EN
+high while VIN rises, RDY and DONE, whose output stages run from VDD18, can
+read high before VIN is up, so the precharge can be skipped and the flying
+capacitor then starts far from VIN/2 while READY is high.
+
+CLK is a square wave. A sine or slow-edged clock left running while EN is
+low fails the power-down limit at ff_hot in the controller's clock gate,
+so CLK should be stopped while EN is low or driven as a square wave
+(datasheet, section 4).
 
 ## 5. Use
 
