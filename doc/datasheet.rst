@@ -155,8 +155,10 @@ controller cells"), and this is listed as unmet.
 The power-down figure holds with CLK stopped or driven as a square wave
 while EN is low. CLK reaches only the controller's clock gate
 (``sky130_fd_sc_hd__dlclkp_1``) while asleep, and that cell, run alone at
-transistor level with its gate closed (a run of the kit's cell netlist
-outside the sign-off, averaged over 20 clock periods), draws 3.4 uA from
+transistor level with its gate closed (a run by hand of the kit's cell
+netlist, which the kit extracted from the cell's layout, outside the
+sign-off and with its deck not committed, averaged over 20 clock
+periods), draws 3.4 uA from
 VDD18 at ff_hot when CLK is the 50 MHz sine of the project's own benches,
 through 50 ohm, against the 2 uA limit, 0.49 uA with a square wave of
 200 ps edges, and 0.0002 uA with CLK stopped. A sine or slow-edged clock
